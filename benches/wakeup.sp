@@ -1,0 +1,27 @@
+* Mastif wake-up: en rising to a settled bias and the first valid comparator decision
+
+.param ten=1u en_level={vdd} toff=1
+.include $ROOT/benches/mastif_tb.spice
+
+.save v(vdd) v(xdut.xfe.vpb) v(xdut.gck) v(xdut.int_rst) v(xdut.bias_ok)
+.control
+tran 1n 22u 0 5n
+* 1 % of a weak-inversion unit current is 0.34 mV on vpb (n = 1.3)
+meas tran vpb_final find v(xdut.xfe.vpb) at=21u
+let vpb_error = abs(v(xdut.xfe.vpb) - vpb_final)
+let unsettled = (vpb_error gt 0.34m) * time
+let t_bias = vecmax(unsettled)
+* the first decision that counts is the first strobe after an integrating cycle with the bias settled
+let vhalf = v(vdd)[0] / 2
+meas tran t_run when v(xdut.int_rst)=$&vhalf fall=1
+let t_from = t_run
+if t_bias > t_run
+  let t_from = t_bias
+end
+meas tran t_decide when v(xdut.gck)=$&vhalf rise=1 td=$&t_from
+let t_wake_us = (t_decide - 1u) * 1e6
+let t_bias_us = (t_bias - 1u) * 1e6
+echo "t_bias_us = $&t_bias_us"
+echo "t_wake_us = $&t_wake_us"
+.endc
+.end

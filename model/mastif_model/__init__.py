@@ -1,0 +1,8 @@
+"""Error and noise model of the Mastif temperature sensor."""
+
+from .modulator import BlockFigures, charge_balance_mu, run_bitstream
+from .readout import temperature
+from .residue import residue_corrected_mu, read_cycles
+
+__all__ = ["BlockFigures", "charge_balance_mu", "run_bitstream", "residue_corrected_mu", "read_cycles",
+           "temperature"]

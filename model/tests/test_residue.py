@@ -1,0 +1,82 @@
+import numpy as np
+import pytest
+
+from mastif_model import BlockFigures, charge_balance_mu, read_cycles, residue_corrected_mu, run_bitstream
+
+
+def test_residue_correction_is_exact_for_an_ideal_loop():
+    figures = BlockFigures(vbe=0.650, dvbe=0.0416)
+    bits, state = run_bitstream(figures, 128)
+    step = figures.vbe + 16 * figures.dvbe
+    mu = residue_corrected_mu(bits, 0.0, state, step)
+    assert mu == pytest.approx(charge_balance_mu(figures), abs=1e-12)
+    # the plain count is only good to about 1/128
+    assert abs(bits.mean() - mu) > 1e-4
+
+
+def test_residue_sign_matters():
+    bits = np.array([0, 1, 0, 1])
+    up = residue_corrected_mu(bits, 0.0, 0.2, 1.0)
+    down = residue_corrected_mu(bits, 0.2, 0.0, 1.0)
+    assert up == pytest.approx(0.55)
+    assert down == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("args", [
+    ([], 0.0, 0.0, 1.0),
+    ([0, 2, 1], 0.0, 0.0, 1.0),
+    ([0, 1], 0.0, float("nan"), 1.0),
+    ([0, 1], 0.0, 0.0, 0.0),
+])
+def test_residue_garbled_inputs_fail(args):
+    with pytest.raises(ValueError):
+        residue_corrected_mu(*args)
+
+
+def synthetic_run(bits, resets, outputs, period=1e-6, vdd=1.8, step=1e-9):
+    """gck high in the first half of each cycle; bs and int_rst change at 0.3 of a cycle; the
+    output ramps to the cycle's value during the second half and holds through the edge."""
+    time = np.arange(0, period * (len(bits) + 1), step)
+    phase = (time % period) / period
+    cycle = np.minimum((time // period).astype(int), len(bits) - 1)
+    gck = np.where(phase < 0.5, vdd, 0.0)
+    bs = np.array(bits)[cycle] * vdd
+    int_rst = np.array(resets)[cycle] * vdd
+    previous = np.concatenate([[0.0], outputs])[cycle]
+    target = np.array(outputs)[cycle]
+    ramp = np.clip((phase - 0.5) / 0.3, 0, 1)
+    output = previous + (target - previous) * ramp
+    return time, gck, bs, int_rst, output
+
+
+def test_read_cycles_known_answer():
+    bits = [0, 0, 1, 0, 1]
+    resets = [1, 0, 0, 0, 0]
+    outputs = [0.0, 0.17, 0.01, 0.18, 0.02]
+    time, gck, bs, int_rst, output = synthetic_run(bits, resets, outputs)
+    read_bits, read_outputs, read_resets = read_cycles(time, gck, bs, int_rst, output, 1.8)
+    # each rising edge of gck closes the cycle before it
+    assert list(read_bits) == bits
+    assert list(read_resets) == resets
+    assert read_outputs == pytest.approx(outputs, abs=1e-6)
+
+
+def test_read_cycles_takes_the_rising_edge():
+    bits = [0, 1, 0, 1]
+    outputs = [0.0, 0.2, -0.1, 0.3]
+    time, gck, bs, int_rst, output = synthetic_run(bits, [0, 0, 0, 0], outputs)
+    # with the clock inverted the edges fall mid-cycle, where the output is still moving
+    _, inverted, _ = read_cycles(time, 1.8 - gck, bs, int_rst, output, 1.8)
+    assert inverted != pytest.approx(outputs[:len(inverted)], abs=1e-3)
+
+
+def test_read_cycles_rejects_garbled_waveforms():
+    time, gck, bs, int_rst, output = synthetic_run([0, 1, 0], [1, 0, 0], [0.0, 0.1, 0.0])
+    with pytest.raises(ValueError):
+        read_cycles(time[:-1], gck, bs, int_rst, output, 1.8)
+    output = output.copy()
+    output[10] = np.nan
+    with pytest.raises(ValueError):
+        read_cycles(time, gck, bs, int_rst, output, 1.8)
+    with pytest.raises(ValueError):
+        read_cycles(time[::-1], gck, bs, int_rst, output, 1.8)
