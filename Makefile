@@ -17,7 +17,7 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CTRL := $(BUILD)/ctrl/mastif_ctrl.spice $(BUILD)/ctrl/mastif_ctrl_cosim.spice
 
-.PHONY: all netlist ctrl logic test conversion signoff clean
+.PHONY: all deps netlist ctrl logic test conversion signoff clean
 all: netlist ctrl
 
 netlist: $(NETLISTS)
@@ -55,13 +55,19 @@ logic: $(BUILD)/logic/tb.vvp
 	@cd $(BUILD)/logic && vvp -n tb.vvp | tee tb.log | grep -v '^VCD'
 	@grep -q '^failures = ' $(BUILD)/logic/tb.log && grep -q '^unknown_outputs = ' $(BUILD)/logic/tb.log
 
-# unit tests of the model, the measurements and the build tools
-test: all
-	python3 -m pytest -q model/tests tests/tools
+# Python packages of the model and the tests
+deps:
+	python3 -m pip install -q -r requirements.txt
 
-# one conversion of the whole circuit at the typical corner
-conversion: all
+# unit tests of the model, the measurements and the build tools, then the controller testbench
+test: deps all
+	python3 -m pytest -q
+	$(MAKE) -s logic
+
+# one conversion of the whole circuit at the typical corner: mu and the temperature it reads
+conversion: deps all
 	signoff sim signoff/mastif.toml conversion --corner typical
+	@grep -E '^(mu_rc|mu_model|temperature_c) = ' $(BUILD)/signoff/mastif.sim.conversion/spec/conversion/typical/command.log
 
 signoff: all
 	signoff run signoff/mastif.toml

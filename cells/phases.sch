@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 420 -1030 0 1 {name=l1 lab=gck_b}
 C {devices/lab_pin.sym} 380 -1000 0 0 {name=l2 lab=gck}
 C {devices/lab_pin.sym} 420 -970 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 420 -1000 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -1000 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 -1000 0 0 {name=M2
 L=0.15
 W=0.84
 nf=1
@@ -42,7 +42,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 -970 0 1 {name=l5 lab=gck_b}
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 1480 -1000 0 0 {name=l20 lab=strobe_d}
 C {devices/lab_pin.sym} 1520 -970 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 1520 -1000 0 1 {name=l22 lab=vss}
 T {restores the slow edge} 1440 -955 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 -1000 0 0 {name=M6
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1720 -1000 0 0 {name=M6
 L=0.15
 W=0.84
 nf=1
@@ -119,7 +119,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1740 -970 0 1 {name=l23 lab=strobe_b}
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 380 -810 0 0 {name=l28 lab=strobe_b}
 C {devices/lab_pin.sym} 420 -780 0 1 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 420 -810 0 1 {name=l30 lab=vss}
 T {strobe driver, 30 fF load} 340 -765 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -810 0 0 {name=M8
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 -810 0 0 {name=M8
 L=0.15
 W=2
 nf=1
@@ -156,7 +156,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 -780 0 1 {name=l31 lab=strobe}
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 640 -650 0 1 {name=l40 lab=req1_m}
 C {devices/lab_pin.sym} 600 -620 0 0 {name=l41 lab=free2}
 C {devices/lab_pin.sym} 640 -590 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 640 -620 0 1 {name=l43 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 840 -620 0 0 {name=M11
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 840 -620 0 0 {name=M11
 L=0.15
 W=0.42
 nf=1
@@ -214,14 +214,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 860 -590 0 1 {name=l44 lab=req1_b}
 C {devices/lab_pin.sym} 820 -620 0 0 {name=l45 lab=gck}
 C {devices/lab_pin.sym} 860 -650 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 860 -620 0 1 {name=l47 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 -620 0 0 {name=M12
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 -620 0 0 {name=M12
 L=0.15
 W=0.42
 nf=1
@@ -232,7 +232,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1080 -590 0 1 {name=l48 lab=req1_b}
@@ -299,7 +299,7 @@ C {devices/lab_pin.sym} 1920 -620 0 0 {name=l63 lab=slow1}
 C {devices/lab_pin.sym} 1960 -590 0 1 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 1960 -620 0 1 {name=l65 lab=vss}
 T {restores the slow edge} 1880 -575 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -430 0 0 {name=M16
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -430 0 0 {name=M16
 L=0.15
 W=0.84
 nf=1
@@ -310,7 +310,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l66 lab=early1_b}
@@ -354,7 +354,7 @@ C {devices/lab_pin.sym} 640 -270 0 1 {name=l74 lab=p1e}
 C {devices/lab_pin.sym} 600 -240 0 0 {name=l75 lab=gck_b}
 C {devices/lab_pin.sym} 640 -210 0 1 {name=l76 lab=vss}
 C {devices/lab_pin.sym} 640 -240 0 1 {name=l77 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 840 -240 0 0 {name=M19
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 840 -240 0 0 {name=M19
 L=0.15
 W=4
 nf=1
@@ -365,14 +365,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 860 -210 0 1 {name=l78 lab=p1e_m}
 C {devices/lab_pin.sym} 820 -240 0 0 {name=l79 lab=early1_b}
 C {devices/lab_pin.sym} 860 -270 0 1 {name=l80 lab=vdd}
 C {devices/lab_pin.sym} 860 -240 0 1 {name=l81 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 -240 0 0 {name=M20
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 -240 0 0 {name=M20
 L=0.15
 W=4
 nf=1
@@ -383,7 +383,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1080 -210 0 1 {name=l82 lab=p1e}
@@ -452,7 +452,7 @@ C {devices/lab_pin.sym} 380 -50 0 0 {name=l98 lab=lag1}
 C {devices/lab_pin.sym} 420 -20 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l100 lab=vss}
 T {predriver} 340 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -50 0 0 {name=M24
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 -50 0 0 {name=M24
 L=0.15
 W=1.68
 nf=1
@@ -463,7 +463,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 -20 0 1 {name=l101 lab=late1_b}
@@ -489,7 +489,7 @@ C {devices/lab_pin.sym} 380 140 0 0 {name=l106 lab=late1_b}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 420 140 0 1 {name=l108 lab=vss}
 T {p1 driver, 300 fF load} 340 185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 140 0 0 {name=M26
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 140 0 0 {name=M26
 L=0.15
 W=4
 nf=1
@@ -500,7 +500,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 170 0 1 {name=l109 lab=p1}
@@ -568,7 +568,7 @@ C {devices/lab_pin.sym} 420 300 0 1 {name=l124 lab=gap1_b}
 C {devices/lab_pin.sym} 380 330 0 0 {name=l125 lab=gap1}
 C {devices/lab_pin.sym} 420 360 0 1 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l127 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 620 330 0 0 {name=M30
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 330 0 0 {name=M30
 L=0.15
 W=0.84
 nf=1
@@ -579,7 +579,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 360 0 1 {name=l128 lab=gap1_b}
@@ -604,7 +604,7 @@ C {devices/lab_pin.sym} 860 300 0 1 {name=l132 lab=free1}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l133 lab=gap1_b}
 C {devices/lab_pin.sym} 860 360 0 1 {name=l134 lab=vss}
 C {devices/lab_pin.sym} 860 330 0 1 {name=l135 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 330 0 0 {name=M32
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 330 0 0 {name=M32
 L=0.15
 W=0.84
 nf=1
@@ -615,7 +615,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1080 360 0 1 {name=l136 lab=free1}
@@ -659,7 +659,7 @@ C {devices/lab_pin.sym} 640 490 0 1 {name=l144 lab=req2_m}
 C {devices/lab_pin.sym} 600 520 0 0 {name=l145 lab=free1}
 C {devices/lab_pin.sym} 640 550 0 1 {name=l146 lab=vss}
 C {devices/lab_pin.sym} 640 520 0 1 {name=l147 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 840 520 0 0 {name=M35
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 840 520 0 0 {name=M35
 L=0.15
 W=0.42
 nf=1
@@ -670,14 +670,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 860 550 0 1 {name=l148 lab=req2_b}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l149 lab=gck_b}
 C {devices/lab_pin.sym} 860 490 0 1 {name=l150 lab=vdd}
 C {devices/lab_pin.sym} 860 520 0 1 {name=l151 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 520 0 0 {name=M36
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 520 0 0 {name=M36
 L=0.15
 W=0.42
 nf=1
@@ -688,7 +688,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1080 550 0 1 {name=l152 lab=req2_b}
@@ -755,7 +755,7 @@ C {devices/lab_pin.sym} 1920 520 0 0 {name=l167 lab=slow2}
 C {devices/lab_pin.sym} 1960 550 0 1 {name=l168 lab=vss}
 C {devices/lab_pin.sym} 1960 520 0 1 {name=l169 lab=vss}
 T {restores the slow edge} 1880 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 710 0 0 {name=M40
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 710 0 0 {name=M40
 L=0.15
 W=0.84
 nf=1
@@ -766,7 +766,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 740 0 1 {name=l170 lab=early2_b}
@@ -810,7 +810,7 @@ C {devices/lab_pin.sym} 640 870 0 1 {name=l178 lab=p2e}
 C {devices/lab_pin.sym} 600 900 0 0 {name=l179 lab=gck}
 C {devices/lab_pin.sym} 640 930 0 1 {name=l180 lab=vss}
 C {devices/lab_pin.sym} 640 900 0 1 {name=l181 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 840 900 0 0 {name=M43
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 840 900 0 0 {name=M43
 L=0.15
 W=4
 nf=1
@@ -821,14 +821,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 860 930 0 1 {name=l182 lab=p2e_m}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l183 lab=early2_b}
 C {devices/lab_pin.sym} 860 870 0 1 {name=l184 lab=vdd}
 C {devices/lab_pin.sym} 860 900 0 1 {name=l185 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 900 0 0 {name=M44
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 900 0 0 {name=M44
 L=0.15
 W=4
 nf=1
@@ -839,7 +839,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1080 930 0 1 {name=l186 lab=p2e}
@@ -908,7 +908,7 @@ C {devices/lab_pin.sym} 380 1090 0 0 {name=l202 lab=lag2}
 C {devices/lab_pin.sym} 420 1120 0 1 {name=l203 lab=vss}
 C {devices/lab_pin.sym} 420 1090 0 1 {name=l204 lab=vss}
 T {predriver} 340 1135 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1090 0 0 {name=M48
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 1090 0 0 {name=M48
 L=0.15
 W=1.68
 nf=1
@@ -919,7 +919,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 1120 0 1 {name=l205 lab=late2_b}
@@ -945,7 +945,7 @@ C {devices/lab_pin.sym} 380 1280 0 0 {name=l210 lab=late2_b}
 C {devices/lab_pin.sym} 420 1310 0 1 {name=l211 lab=vss}
 C {devices/lab_pin.sym} 420 1280 0 1 {name=l212 lab=vss}
 T {p2 driver, 300 fF load} 340 1325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1280 0 0 {name=M50
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 1280 0 0 {name=M50
 L=0.15
 W=4
 nf=1
@@ -956,7 +956,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 1310 0 1 {name=l213 lab=p2}
@@ -1024,7 +1024,7 @@ C {devices/lab_pin.sym} 420 1440 0 1 {name=l228 lab=gap2_b}
 C {devices/lab_pin.sym} 380 1470 0 0 {name=l229 lab=gap2}
 C {devices/lab_pin.sym} 420 1500 0 1 {name=l230 lab=vss}
 C {devices/lab_pin.sym} 420 1470 0 1 {name=l231 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1470 0 0 {name=M54
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 1470 0 0 {name=M54
 L=0.15
 W=0.84
 nf=1
@@ -1035,7 +1035,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 1500 0 1 {name=l232 lab=gap2_b}
@@ -1060,7 +1060,7 @@ C {devices/lab_pin.sym} 860 1440 0 1 {name=l236 lab=free2}
 C {devices/lab_pin.sym} 820 1470 0 0 {name=l237 lab=gap2_b}
 C {devices/lab_pin.sym} 860 1500 0 1 {name=l238 lab=vss}
 C {devices/lab_pin.sym} 860 1470 0 1 {name=l239 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 1470 0 0 {name=M56
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1060 1470 0 0 {name=M56
 L=0.15
 W=0.84
 nf=1
@@ -1071,10 +1071,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1080 1500 0 1 {name=l240 lab=free2}
 C {devices/lab_pin.sym} 1040 1470 0 0 {name=l241 lab=gap2_b}
 C {devices/lab_pin.sym} 1080 1440 0 1 {name=l242 lab=vdd}
 C {devices/lab_pin.sym} 1080 1470 0 1 {name=l243 lab=vdd}
+T {hvt pull-ups at L=0.15: standby leakage} 340 1560 0 0 0.2 0.2 {}

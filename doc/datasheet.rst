@@ -1,0 +1,78 @@
+Mastif datasheet
+================
+
+Mastif converts die temperature to a 13-bit count once every 4097 cycles of a 1 MHz clock. It
+runs from one 1.7 to 1.9 V supply and draws no more than leakage while en is low.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V, one supply for the analog blocks and the controller
+   * - clk
+     - in
+     - 1 MHz clock, CMOS levels
+   * - en
+     - in
+     - high converts; low is standby with every register reset (asynchronous)
+   * - trim[3:0]
+     - in
+     - static code that scales the unit current; 8 is nominal
+   * - bs
+     - out
+     - bitstream bit of the current cycle
+   * - count[12:0]
+     - out
+     - ones in the last conversion of 4096 cycles; 0 until the first conversion ends
+   * - ready
+     - out
+     - high for one cycle when count takes a new result
+
+Operation
+---------
+
+When en rises the bias starts at once. Once it passes half its current, bias_ok releases the
+controller's reset through two clock cycles, the integrator is held in reset for eight cycles
+while the front end settles, and conversions then run back to back. Each conversion is one reset
+cycle and 4096 integrating cycles. At its end count is loaded and ready pulses for one cycle.
+
+In each cycle the first half (p1) samples the emitter voltages while the OTA is tied in unity
+gain, which stores its offset on the sampling capacitors. In the second half (p2) either sixteen
+units move 16 dVBE into the integrating capacitor (bs = 0) or one unit moves -VBE (bs = 1). The
+comparator decides on the integrator output at the start of the next cycle, and the controller
+takes that decision as the next bs. The first integrating cycle after a reset always integrates
+dVBE.
+
+The temperature is read from the count as
+
+   T = A mu + B,   mu = count / 4096
+
+with A = 639.47 C and B = -295.55 C. These constants are the straight line through mu at -40 and
+100 C at the typical corner and trim code 8, from the front end's operating point on the
+schematic (ratio bench); they do not include curvature correction.
+
+Trim procedure
+--------------
+
+The trim is one point, at 30 C, and it scales the current of the PNPs, which moves VBE by about
+0.9 mV a code (0.2 C) and leaves dVBE alone.
+
+1. Hold the die at a known temperature near 30 C and set trim to 8.
+2. Run one conversion at each code from 0 to 15 and read T from each count.
+3. Keep the code whose reading is closest to the known temperature and tie trim[3:0] to it.
+
+The DEM-averaged current ratio is set before trim and does not depend on the code.
+
+Results
+-------
+
+The results and the run behind each figure are in the table of the README. Every figure there
+says whether it comes from the schematic, the extracted layout or the model. No figure comes from
+an extracted layout yet, because the core is not drawn.
