@@ -175,3 +175,13 @@ C {lab_pin.sym} 700 960 0 1 {name=l112 sig_type=std_logic lab=cmp}
 C {lab_pin.sym} 740 990 0 0 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 960 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {NAND stack} 660 1005 0 0 0.20 0.20 {}
+C {parax_cap.sym} -400 600 0 0 {name=CW1 gnd=vss value=8f m=1}
+C {lab_pin.sym} -400 590 0 0 {name=lw1 sig_type=std_logic lab=inp}
+C {parax_cap.sym} -300 600 0 0 {name=CW2 gnd=vss value=8f m=1}
+C {lab_pin.sym} -300 590 0 0 {name=lw2 sig_type=std_logic lab=inn}
+T {wire loads, 80 um from the OTA outputs} -420 620 0 0 0.2 0.2 {}
+C {parax_cap.sym} -200 600 0 0 {name=CW3 gnd=vss value=10f m=1}
+C {lab_pin.sym} -200 590 0 0 {name=lw3 sig_type=std_logic lab=strobe}
+C {parax_cap.sym} -100 600 0 0 {name=CW4 gnd=vss value=15f m=1}
+C {lab_pin.sym} -100 590 0 0 {name=lw4 sig_type=std_logic lab=cmp}
+T {wire loads, strobe 100 um, cmp 150 um to the controller} -220 640 0 0 0.2 0.2 {}

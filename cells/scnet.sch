@@ -824,7 +824,7 @@ C {devices/lab_pin.sym} 860 170 0 1 {name=l171 lab=vss}
 C {devices/lab_pin.sym} 860 140 0 1 {name=l172 lab=vss}
 T {L=1: leakage into the floating bus} 780 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 140 0 0 {name=M44
-L=1
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -841,6 +841,7 @@ C {devices/lab_pin.sym} 1080 110 0 1 {name=l173 lab=vn}
 C {devices/lab_pin.sym} 1040 140 0 0 {name=l174 lab=p1}
 C {devices/lab_pin.sym} 1080 170 0 1 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 1080 140 0 1 {name=l176 lab=vss}
+T {minimum: injection into the floating bus} 1000 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 140 0 0 {name=M45
 L=1
 W=0.42

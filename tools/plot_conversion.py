@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Plots the integrator output and the bitstream of a conversion bench run."""
+
+import argparse
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+
+from mastif_model import read_cycles  # noqa: E402
+from mastif_model.spice import read_wrdata  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="run folder of the conversion bench")
+    parser.add_argument("output", help="PNG to write")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    args = parser.parse_args()
+
+    time, (gck, bs, int_rst, output) = read_wrdata(os.path.join(args.run, "conversion.data"), 4)
+    bits, outputs, resets = read_cycles(time, gck, bs, int_rst, output, args.vdd)
+    first = next(i for i in range(1, len(resets)) if resets[i - 1] and not resets[i])
+    cycles = range(len(bits) - first)
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4), sharex=True,
+                                         gridspec_kw={"height_ratios": [3, 1]})
+    top.step(cycles, 1e3 * outputs[first:], where="post", color="tab:blue")
+    top.set_ylabel("outp - outn (mV)")
+    top.grid(alpha=0.3)
+    bottom.step(cycles, bits[first:], where="post", color="tab:red")
+    bottom.set_ylabel("bs")
+    bottom.set_xlabel("integrating cycle")
+    bottom.set_yticks([0, 1])
+    figure.suptitle(f"Whole circuit, schematic, {len(bits) - first} cycles, density "
+                    f"{bits[first:].mean():.3f}")
+    figure.tight_layout()
+    figure.savefig(args.output, dpi=90)
+
+
+if __name__ == "__main__":
+    main()
