@@ -2,19 +2,15 @@
 
 .param cfg_p1=0 cfg_p2=1 cfg_bs=0 vac=1 iac=0 cvac=0 ciac=0
 
-* supply, bias and reference
+.include $ROOT/spice/frontend.spice
+
+* supply, and a front end for each integrator: bias, vcm and emitters at trim code 8
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vneg neg 0 -3
-XRbias ibota neg vss sky130_fd_pr__res_high_po W=0.35 L=2000 mult=1 m=1
-Vref ref 0 0.9
-XRvcm ref vcm vss sky130_fd_pr__res_high_po W=0.35 L=3 mult=1 m=1
-
-* emitters, about the PNP's own impedance
-Vea ea_src 0 0.70
-Veb eb_src 0 0.66
-XRea ea_src ea vss sky130_fd_pr__res_high_po W=0.35 L=5 mult=1 m=1
-XReb eb_src eb vss sky130_fd_pr__res_high_po W=0.35 L=5 mult=1 m=1
+Vhigh high_src 0 {vdd}
+XRhigh high_src high vss sky130_fd_pr__res_high_po W=0.35 L=3 mult=1 m=1
+Xfe vdd vss high low low low high high low low low low low low ea eb ibota vcm bias_ok frontend
+Xfe2 vdd vss high low low low high high low low low low low low ea2 eb2 ibota2 vcm2 bias_ok2 frontend
 
 * static phase levels through 1 kOhm
 Vp1 p1_src 0 {cfg_p1*vdd}
@@ -40,10 +36,9 @@ Xcmp vdd vss outp outn strobe cmp comparator
 Ccmp cmp vss 5f
 
 * a second integrator for the CMFB loop, its OTA as the two cells so that the loop can be opened
-XRbias2 ibota2 neg vss sky130_fd_pr__res_high_po W=0.35 L=2000 mult=1 m=1
 Xamp vdd vss ibota2 sump2 sumn2 ob_p ob_n foldp foldn vbn ota_amp
-Xcmfb vdd vss vbn vcm senp senn foldp foldn ota_cmfb
-Xnet2 vdd vss ea eb low bs low p1 p1e p2 p2e vsel0 low low low low low low low low low low low low low low low
+Xcmfb vdd vss vbn vcm2 senp senn foldp foldn ota_cmfb
+Xnet2 vdd vss ea2 eb2 low bs low p1 p1e p2 p2e vsel0 low low low low low low low low low low low low low low low
 + sump2 sumn2 outp2 outn2 scnet
 Xcmp2 vdd vss outp2 outn2 strobe cmp2 comparator
 Ccmp2 cmp2 vss 5f

@@ -48,10 +48,19 @@ module mastif_ctrl (
       .X(bias_en)
   );
 
+  // p1 comes from the analog phase generator with a slow edge; a kit clock buffer sharpens it
+  // before it fans out to every flip-flop, to avoid hold races along the counters
+  logic p1_clock;
+
+  sky130_fd_sc_hd__clkbuf_16 p1_buffer (
+      .A(p1),
+      .X(p1_clock)
+  );
+
   // reset from en and bias_ok, released on p1
   wire arst_n = en & bias_ok;
 
-  always_ff @(posedge p1 or negedge arst_n)
+  always_ff @(posedge p1_clock or negedge arst_n)
     if (!arst_n) sync <= 2'b00;
     else sync <= {sync[0], 1'b1};
 
@@ -59,7 +68,7 @@ module mastif_ctrl (
   assign awake = wake[3];  // eight wake cycles
 
   // wake, cycle, ones and DEM state
-  always_ff @(posedge p1 or negedge rst_n) begin
+  always_ff @(posedge p1_clock or negedge rst_n) begin
     if (!rst_n) begin
       wake    <= '0;
       cycle   <= '0;
@@ -101,7 +110,7 @@ module mastif_ctrl (
   end
 
   // bitstream, forced to dVBE in the first integrating cycle
-  always_ff @(negedge p1 or negedge rst_n)
+  always_ff @(negedge p1_clock or negedge rst_n)
     if (!rst_n) bs <= 1'b0;
     else bs <= awake && (cycle > 13'd1) && cmp;
 
