@@ -115,9 +115,12 @@ xloadbs bs 0 0 vdd vdd bs_load sky130_fd_sc_hd__inv_1
 xloadready ready 0 0 vdd vdd ready_load sky130_fd_sc_hd__inv_1
 
 .save v(xdut.gck) v(bs) v(xdut.int_rst) v(xdut.xmod.outp) v(xdut.xmod.outn)
+* the co-simulated controller would otherwise pull trtol down to 1 and double the time points
+.options xtrtol=7
+
 .control
 set num_threads=1
-tran 2n {stop_us}u 0 2n
+tran 2n {stop_us}u
 let diff = v(xdut.xmod.outp) - v(xdut.xmod.outn)
 wrdata {data_path} v(xdut.gck) v(bs) v(xdut.int_rst) diff
 echo "conversion_done = 1"

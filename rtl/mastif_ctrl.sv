@@ -27,6 +27,9 @@ module mastif_ctrl (
 
   localparam int unsigned CYCLES = 4096;
 
+  logic        int_rst_q, bs_q, swap_q;
+  logic [5:0]  sel_q;
+  logic [15:0] vsel_q;
   logic [1:0]  sync;
   logic        rst_n;
   logic [3:0]  wake;
@@ -76,34 +79,34 @@ module mastif_ctrl (
       count   <= '0;
       ready   <= 1'b0;
       pointer <= '0;
-      swap    <= 1'b0;
-      int_rst <= 1'b1;
+      swap_q  <= 1'b0;
+      int_rst_q <= 1'b1;
     end else begin
       ready <= 1'b0;
 
       if (!awake) begin
         wake    <= wake + 4'd1;
         cycle   <= '0;
-        int_rst <= 1'b1;
+        int_rst_q <= 1'b1;
       end else if (cycle == '0) begin
         cycle   <= 13'd1;
         ones    <= '0;
-        int_rst <= 1'b0;
+        int_rst_q <= 1'b0;
       end else begin
-        if (!bs) begin
+        if (!bs_q) begin
           pointer <= (pointer >= 3'd5) ? 3'd0 : pointer + 3'd1;
-          if (pointer == 3'd5) swap <= ~swap;
+          if (pointer == 3'd5) swap_q <= ~swap_q;
         end
 
         if (cycle == 13'(CYCLES)) begin
-          count   <= ones + 13'(bs);
+          count   <= ones + 13'(bs_q);
           ready   <= 1'b1;
           cycle   <= '0;
           ones    <= '0;
-          int_rst <= 1'b1;
+          int_rst_q <= 1'b1;
         end else begin
           cycle <= cycle + 13'd1;
-          ones  <= ones + 13'(bs);
+          ones  <= ones + 13'(bs_q);
         end
       end
     end
@@ -111,13 +114,26 @@ module mastif_ctrl (
 
   // bitstream, forced to dVBE in the first integrating cycle
   always_ff @(negedge p1_clock or negedge rst_n)
-    if (!rst_n) bs <= 1'b0;
-    else bs <= awake && (cycle > 13'd1) && cmp;
+    if (!rst_n) bs_q <= 1'b0;
+    else bs_q <= awake && (cycle > 13'd1) && cmp;
 
   // one-hot decodes; illegal pointer codes select unit 0
   always_comb begin
-    sel = (pointer <= 3'd5) ? 6'(1 << pointer) : 6'b000001;
-    vsel = 16'(1 << ones[3:0]);
+    sel_q = (pointer <= 3'd5) ? 6'(1 << pointer) : 6'b000001;
+    vsel_q = 16'(1 << ones[3:0]);
+  end
+
+  // drivers for the long wires into the analog blocks
+  sky130_fd_sc_hd__buf_4 int_rst_buffer (.A(int_rst_q), .X(int_rst));
+  sky130_fd_sc_hd__buf_4 bs_buffer (.A(bs_q), .X(bs));
+  sky130_fd_sc_hd__buf_2 swap_buffer (.A(swap_q), .X(swap));
+
+  for (genvar unit = 0; unit < 6; unit++) begin : sel_buffers
+    sky130_fd_sc_hd__buf_2 buffer (.A(sel_q[unit]), .X(sel[unit]));
+  end
+
+  for (genvar unit = 0; unit < 16; unit++) begin : vsel_buffers
+    sky130_fd_sc_hd__buf_2 buffer (.A(vsel_q[unit]), .X(vsel[unit]));
   end
 
 endmodule

@@ -19,6 +19,11 @@ def spice_name(net):
     return net
 
 
+def instance_name(name):
+    """Escaped hierarchical names such as \\sel_buffers[0].buffer become sel_buffers_0_buffer."""
+    return re.sub(r"\W+", "_", name.lstrip("\\").strip())
+
+
 def cell_pins(library_text):
     pins = {}
     for line in library_text.splitlines():
@@ -52,8 +57,12 @@ def convert(verilog_text, library_pins, port_order=None):
     lines = [f".subckt {name} vdd vss {' '.join(ports)}"]
     body = text[header.end():]
     count = 0
-    for match in re.finditer(r"\b(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\)\s*;", body, flags=re.S):
+    instances = set()
+    for match in re.finditer(r"\b(sky130_fd_sc_hd__\w+)\s+(\\\S+\s|\S+)\s*\((.*?)\)\s*;", body, flags=re.S):
         cell, instance, connections = match.groups()
+        if instance_name(instance) in instances:
+            raise ValueError(f"two instances become x{instance_name(instance)}")
+        instances.add(instance_name(instance))
         if cell not in library_pins:
             raise ValueError(f"cell {cell} is not in the library")
         nets = {}
@@ -68,10 +77,10 @@ def convert(verilog_text, library_pins, port_order=None):
             elif pin in nets:
                 row.append(nets.pop(pin))
             else:
-                row.append(f"unconnected_{spice_name(instance)}_{pin}")
+                row.append(f"unconnected_{instance_name(instance)}_{pin}")
         if nets:
             raise ValueError(f"{instance}: pins {sorted(nets)} not on {cell}")
-        lines.append(f"x{spice_name(instance)} {' '.join(row)} {cell}")
+        lines.append(f"x{instance_name(instance)} {' '.join(row)} {cell}")
         count += 1
     if count == 0:
         raise ValueError("no cells found")

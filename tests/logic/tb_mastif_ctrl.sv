@@ -131,9 +131,9 @@ module tb_mastif_ctrl;
     dut.count   = all_ones ? '1 : 13'($urandom);
     dut.ready   = all_ones ? '1 : 1'($urandom);
     dut.pointer = all_ones ? '1 : 3'($urandom);
-    dut.swap    = all_ones ? '1 : 1'($urandom);
-    dut.int_rst = all_ones ? '1 : 1'($urandom);
-    dut.bs      = all_ones ? '1 : 1'($urandom);
+    dut.swap_q  = all_ones ? '1 : 1'($urandom);
+    dut.int_rst_q = all_ones ? '1 : 1'($urandom);
+    dut.bs_q    = all_ones ? '1 : 1'($urandom);
   endtask
 
   // supply ramp with en high: bias_ok rises later, outputs must come up known and clean

@@ -3,7 +3,7 @@ import os
 import pytest
 
 
-from verilog_to_spice import cell_pins, convert, spice_name
+from verilog_to_spice import cell_pins, convert, instance_name, spice_name
 
 LIBRARY = """
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
@@ -69,3 +69,10 @@ def test_names_that_would_collide_fail():
     with pytest.raises(ValueError):
         convert(colliding, cell_pins(LIBRARY))
     assert spice_name(r"\count[12] ") == "count12"
+
+
+def test_generated_instance_names():
+    assert instance_name("\\sel_buffers[3].buffer ") == "sel_buffers_3_buffer"
+    doubled = NETLIST.replace("sky130_fd_sc_hd__dfrtp_1 _3_", "sky130_fd_sc_hd__dfrtp_1 _2_")
+    with pytest.raises(ValueError):
+        convert(doubled, cell_pins(LIBRARY))
