@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 
 from mastif_model import BlockFigures, charge_balance_mu, read_cycles, residue_corrected_mu, temperature  # noqa: E402
-from mastif_model.spice import printed_values, read_wrdata, run_ngspice  # noqa: E402
+from mastif_model.spice import printed_values, read_wrdata, run_ngspice, shim_reversals  # noqa: E402
 
 CYCLES = 128
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -180,6 +180,7 @@ def main():
         handle.write(conversion_deck(header, netlist, stop_us=CYCLES + 22, data_path=data))
     text = run_ngspice(deck, os.path.join(work, "conversion.log"), timeout_s=1800)
     printed_values(text, ["conversion_done"])
+    reversals, reversal_max = shim_reversals(text)
     time, (gck, bs, int_rst, output) = read_wrdata(data, 4)
     result = measure(time, gck, bs, int_rst, output, vdd)
 
@@ -191,6 +192,8 @@ def main():
     for name in ("mu_rc", "mu_count", "step_dvbe", "step_vbe"):
         print(f"{name} = {result[name]:.6f}")
     print(f"temperature_c = {temperature(result['mu_rc']):.2f}")
+    print(f"shim_reversals = {reversals}")
+    print(f"shim_reversal_max_ps = {reversal_max * 1e12:.1f}")
     print(f"mu_error = {abs(result['mu_rc'] - mu_model):.6g}")
 
 

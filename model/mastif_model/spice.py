@@ -6,8 +6,23 @@ import subprocess
 import numpy as np
 
 
+# The Icarus shim of d_cosim reports it when ngspice rejects a time point after the Verilog
+# simulation has already moved past it. The digital events then land up to that much late.
+SHIM_REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
+SHIM_REVERSAL_LIMIT_S = 1e-9
+
+
+def shim_reversals(text):
+    """Count and largest step back (s) of the shim's time reversals in a log."""
+    steps = [float(a) - float(b) for a, b in SHIM_REVERSAL.findall(text)]
+    return len(steps), max(steps, default=0.0)
+
+
 def run_ngspice(deck_path, log_path, timeout_s):
-    """Runs one batch deck. Raises on a non-zero exit, an error line or a time-out."""
+    """Runs one batch deck. Raises on a non-zero exit, an error line or a time-out.
+
+    A time reversal of the co-simulation shim is not an error up to SHIM_REVERSAL_LIMIT_S.
+    """
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
                                 timeout=timeout_s)
@@ -15,6 +30,13 @@ def run_ngspice(deck_path, log_path, timeout_s):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode}; see {log_path}")
     for line in text.splitlines():
+        # stderr of the shim can land inside a line of ngspice's own output
+        match = SHIM_REVERSAL.search(line)
+        if match:
+            step = float(match.group(1)) - float(match.group(2))
+            if not 0 <= step <= SHIM_REVERSAL_LIMIT_S:
+                raise RuntimeError(f"co-simulation stepped back {step:.3g} s; see {log_path}")
+            continue
         if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line:
             raise RuntimeError(f"ngspice reported '{line.strip()}'; see {log_path}")
     return text
