@@ -44,10 +44,10 @@ C {devices/lab_pin.sym} 420 -840 0 1 {name=l7 lab=vselb}
 C {devices/lab_pin.sym} 380 -810 0 0 {name=l8 lab=vsel}
 C {devices/lab_pin.sym} 420 -780 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 420 -810 0 1 {name=l10 lab=vss}
-T {L=0.5, hvt: leakage only} 340 -765 0 0 0.2 0.2 {}
+T {L=0.5, hvt: leakage only; W=0.84 clears the ss model bin at 0.42} 340 -765 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 -810 0 0 {name=M2
 L=0.5
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
