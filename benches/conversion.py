@@ -15,10 +15,12 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 
-from mastif_model import BlockFigures, charge_balance_mu, read_cycles, residue_corrected_mu, temperature  # noqa: E402
+from mastif_model import (BlockFigures, charge_balance_mu, dem_rule_violations, read_cycles,  # noqa: E402
+                          residue_corrected_mu, temperature)
 from mastif_model.spice import printed_values, read_wrdata, run_ngspice, shim_reversals  # noqa: E402
 
 CYCLES = 128
+DEM_NODES = " ".join([f"v(xdut.sel{unit})" for unit in range(6)] + ["v(xdut.swap)"])
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 STDCELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -114,7 +116,7 @@ xren en_source en 0 sky130_fd_pr__res_high_po W=1 L=2 mult=1 m=1
 xloadbs bs 0 0 vdd vdd bs_load sky130_fd_sc_hd__inv_1
 xloadready ready 0 0 vdd vdd ready_load sky130_fd_sc_hd__inv_1
 
-.save v(xdut.gck) v(bs) v(xdut.int_rst) v(xdut.xmod.outp) v(xdut.xmod.outn)
+.save v(xdut.gck) v(bs) v(xdut.int_rst) v(xdut.xmod.outp) v(xdut.xmod.outn) {DEM_NODES}
 * the co-simulated controller would otherwise pull trtol down to 1 and double the time points
 .options xtrtol=7
 
@@ -122,16 +124,20 @@ xloadready ready 0 0 vdd vdd ready_load sky130_fd_sc_hd__inv_1
 set num_threads=1
 tran 2n {stop_us}u
 let diff = v(xdut.xmod.outp) - v(xdut.xmod.outn)
-wrdata {data_path} v(xdut.gck) v(bs) v(xdut.int_rst) diff
+wrdata {data_path} v(xdut.gck) v(bs) v(xdut.int_rst) diff {DEM_NODES}
 echo "conversion_done = 1"
 .endc
 .end
 """
 
 
-def measure(time, gck, bs, int_rst, output, vdd):
-    """mu_rc and the per-kind steps from the transient, over the first CYCLES integrating cycles."""
-    bits, outputs, resets = read_cycles(time, gck, bs, int_rst, output, vdd)
+def measure(time, gck, bs, int_rst, output, vdd, dem=None):
+    """mu_rc and the per-kind steps from the transient, over the first CYCLES integrating cycles,
+    and with the unit selects and swap, the cycles that break the DEM pointer rule."""
+    if dem is None:
+        bits, outputs, resets = read_cycles(time, gck, bs, int_rst, output, vdd)
+    else:
+        bits, outputs, resets, selects = read_cycles(time, gck, bs, int_rst, output, vdd, logic=dem)
     starts = [i for i in range(1, len(resets)) if resets[i - 1] == 1 and resets[i] == 0]
     if not starts:
         raise ValueError("no integrating cycle after a reset cycle in the run")
@@ -149,8 +155,12 @@ def measure(time, gck, bs, int_rst, output, vdd):
     step_vbe = -steps[window_bits == 1].mean()
     v_step = step_dvbe + step_vbe
     mu_rc = residue_corrected_mu(window_bits, window_outputs[0], window_outputs[-1], v_step)
-    return dict(mu_rc=mu_rc, mu_count=window_bits.mean(), step_dvbe=step_dvbe, step_vbe=step_vbe,
-                v_step=v_step)
+    result = dict(mu_rc=mu_rc, mu_count=window_bits.mean(), step_dvbe=step_dvbe, step_vbe=step_vbe,
+                  v_step=v_step)
+    if dem is not None:
+        window = slice(first - 1, first + CYCLES)
+        result["dem_violations"] = dem_rule_violations(bits[window], resets[window], selects[window])
+    return result
 
 
 def main():
@@ -181,8 +191,8 @@ def main():
     text = run_ngspice(deck, os.path.join(work, "conversion.log"), timeout_s=1800)
     printed_values(text, ["conversion_done"])
     reversals, reversal_max = shim_reversals(text)
-    time, (gck, bs, int_rst, output) = read_wrdata(data, 4)
-    result = measure(time, gck, bs, int_rst, output, vdd)
+    time, (gck, bs, int_rst, output, *dem) = read_wrdata(data, 11)
+    result = measure(time, gck, bs, int_rst, output, vdd, dem)
 
     print(f"vbe_small = {front['vbe_small']:.6f}")
     print(f"dvbe = {front['dvbe']:.6f}")
@@ -192,6 +202,7 @@ def main():
     for name in ("mu_rc", "mu_count", "step_dvbe", "step_vbe"):
         print(f"{name} = {result[name]:.6f}")
     print(f"temperature_c = {temperature(result['mu_rc']):.2f}")
+    print(f"dem_violations = {result['dem_violations']}")
     print(f"shim_reversals = {reversals}")
     print(f"shim_reversal_max_ps = {reversal_max * 1e12:.1f}")
     print(f"mu_error = {abs(result['mu_rc'] - mu_model):.6g}")

@@ -118,10 +118,8 @@ module mastif_ctrl (
     else bs_q <= awake && (cycle > 13'd1) && cmp;
 
   // one-hot decodes; illegal pointer codes select unit 0
-  always_comb begin
-    sel_q = (pointer <= 3'd5) ? 6'(1 << pointer) : 6'b000001;
-    vsel_q = 16'(1 << ones[3:0]);
-  end
+  assign sel_q = (pointer <= 3'd5) ? 6'(1 << pointer) : 6'b000001;
+  assign vsel_q = 16'(1 << ones[3:0]);
 
   // drivers for the long wires into the analog blocks
   sky130_fd_sc_hd__buf_4 int_rst_buffer (.A(int_rst_q), .X(int_rst));

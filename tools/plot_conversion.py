@@ -23,20 +23,24 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.8)
     args = parser.parse_args()
 
-    time, (gck, bs, int_rst, output) = read_wrdata(os.path.join(args.run, "conversion.data"), 4)
-    bits, outputs, resets = read_cycles(time, gck, bs, int_rst, output, args.vdd)
+    time, (gck, bs, int_rst, output, *dem) = read_wrdata(os.path.join(args.run, "conversion.data"), 11)
+    bits, outputs, resets, selects = read_cycles(time, gck, bs, int_rst, output, args.vdd, logic=dem)
     first = next(i for i in range(1, len(resets)) if resets[i - 1] and not resets[i])
     cycles = range(len(bits) - first)
+    state = [6 * row[6] + int(row[:6].argmax()) for row in selects[first:]]
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4), sharex=True,
-                                         gridspec_kw={"height_ratios": [3, 1]})
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 5), sharex=True,
+                                                 gridspec_kw={"height_ratios": [3, 1, 1.5]})
     top.step(cycles, 1e3 * outputs[first:], where="post", color="tab:blue")
     top.set_ylabel("outp - outn (mV)")
     top.grid(alpha=0.3)
-    bottom.step(cycles, bits[first:], where="post", color="tab:red")
-    bottom.set_ylabel("bs")
+    middle.step(cycles, bits[first:], where="post", color="tab:red")
+    middle.set_ylabel("bs")
+    middle.set_yticks([0, 1])
+    bottom.step(cycles, state, where="post", color="tab:green")
+    bottom.set_ylabel("DEM state")
+    bottom.set_yticks([0, 6, 11])
     bottom.set_xlabel("integrating cycle")
-    bottom.set_yticks([0, 1])
     figure.suptitle(f"Whole circuit, schematic, {len(bits) - first} cycles, density "
                     f"{bits[first:].mean():.3f}")
     figure.tight_layout()

@@ -21,28 +21,30 @@ def residue_corrected_mu(bits, start, end, step):
     return bits.sum() / count + (end - start) / (count * step)
 
 
-def read_cycles(time, gck, bs, int_rst, output, vdd, settle=3e-9):
+def read_cycles(time, gck, bs, int_rst, output, vdd, settle=3e-9, logic=()):
     """Bits and end-of-cycle integrator outputs from sampled waveforms of a run.
 
     A cycle ends at each rising edge of gck, when the comparator is strobed. Its bit is bs and its
     kind (reset or integrating) is int_rst, both taken in the middle of the cycle's second half.
-    The output is taken just before the edge. Returns (bits, outputs, resets) per cycle.
+    The output is taken just before the edge. Returns (bits, outputs, resets) per cycle, and with
+    more logic waveforms a fourth array of their levels at the same instants (cycle by signal).
     """
     time = np.asarray(time, dtype=float)
-    arrays = [np.asarray(a, dtype=float) for a in (gck, bs, int_rst, output)]
+    arrays = [np.asarray(a, dtype=float) for a in (gck, bs, int_rst, output, *logic)]
     if any(a.shape != time.shape for a in arrays) or time.size < 3:
         raise ValueError("waveforms must be of one length, at least three samples")
     if np.any(np.diff(time) <= 0):
         raise ValueError("time must increase")
     if not all(np.all(np.isfinite(a)) for a in arrays + [time]):
         raise ValueError("waveforms hold a value that is not finite")
-    gck, bs, int_rst, output = arrays
+    gck, bs, int_rst, output = arrays[:4]
+    extra = arrays[4:]
     high = gck > vdd / 2
     rising = np.flatnonzero(~high[:-1] & high[1:]) + 1
     falling = np.flatnonzero(high[:-1] & ~high[1:]) + 1
     if rising.size < 2 or falling.size < 1:
         raise ValueError("fewer than two clock cycles in the waveforms")
-    bits, outputs, resets = [], [], []
+    bits, outputs, resets, levels = [], [], [], []
     for index in rising:
         edge = time[index]
         before = falling[falling < index]
@@ -53,4 +55,33 @@ def read_cycles(time, gck, bs, int_rst, output, vdd, settle=3e-9):
         bits.append(int(np.interp(middle, time, bs) > vdd / 2))
         resets.append(int(np.interp(middle, time, int_rst) > vdd / 2))
         outputs.append(float(np.interp(edge - settle, time, output)))
+        levels.append([int(np.interp(middle, time, wave) > vdd / 2) for wave in extra])
+    if extra:
+        return np.array(bits), np.array(outputs), np.array(resets), np.array(levels)
     return np.array(bits), np.array(outputs), np.array(resets)
+
+
+def dem_rule_violations(bits, resets, selects):
+    """Cycles that break the DEM pointer rule, from the one-hot unit selects of every cycle.
+
+    The pointer (0 to 5, and the role swap after each round) must step after a cycle that
+    integrated dVBE and stay after a VBE cycle or a reset cycle. selects holds one row per cycle:
+    sel0 to sel5, then swap. A row that is not one-hot counts as a violation.
+    """
+    selects = np.asarray(selects)
+    if selects.ndim != 2 or selects.shape[1] != 7 or len(selects) != len(bits) != 0:
+        raise ValueError("selects must have one row of sel0..sel5 and swap per cycle")
+    violations = 0
+    state = []
+    for row in selects:
+        hot = np.flatnonzero(row[:6])
+        state.append(None if hot.size != 1 else 6 * int(row[6]) + int(hot[0]))
+    for cycle in range(len(bits) - 1):
+        now, following = state[cycle], state[cycle + 1]
+        if now is None or following is None:
+            violations += 1
+            continue
+        stepped = (now + 1) % 12
+        expected = now if (resets[cycle] or bits[cycle]) else stepped
+        violations += int(following != expected)
+    return violations

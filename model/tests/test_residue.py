@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from mastif_model import BlockFigures, charge_balance_mu, read_cycles, residue_corrected_mu, run_bitstream
+from mastif_model import (BlockFigures, charge_balance_mu, dem_rule_violations, read_cycles,
+                          residue_corrected_mu, run_bitstream)
 
 
 def test_residue_correction_is_exact_for_an_ideal_loop():
@@ -80,3 +81,43 @@ def test_read_cycles_rejects_garbled_waveforms():
         read_cycles(time, gck, bs, int_rst, output, 1.8)
     with pytest.raises(ValueError):
         read_cycles(time[::-1], gck, bs, int_rst, output, 1.8)
+
+
+def selects_for(pointers):
+    rows = []
+    for state in pointers:
+        row = [0] * 7
+        row[state % 6] = 1
+        row[6] = state // 6
+        rows.append(row)
+    return np.array(rows)
+
+
+def test_dem_rule_known_answer():
+    bits = [0, 1, 0, 0, 1, 0, 0, 0, 0]
+    resets = [0] * len(bits)
+    # steps after each 0; the sixth step wraps to unit 0 with the roles swapped
+    pointers = [0, 1, 1, 2, 3, 3, 4, 5, 6]
+    assert dem_rule_violations(bits, resets, selects_for(pointers)) == 0
+    # a pointer that steps after every cycle breaks the rule after each VBE cycle
+    every = [0, 1, 2, 3, 4, 5, 6, 7, 8]
+    assert dem_rule_violations(bits, resets, selects_for(every)) == 2
+    # no step after a dVBE cycle is a violation too
+    stuck = [0, 0, 0, 1, 2, 2, 3, 4, 5]
+    assert dem_rule_violations(bits, resets, selects_for(stuck)) == 1
+
+
+def test_dem_rule_reset_cycles_hold_and_garbled_rows_fail():
+    assert dem_rule_violations([0, 0, 1], [1, 0, 0], selects_for([3, 3, 4])) == 0
+    rows = selects_for([0, 1, 1])
+    rows[1, 2] = 1
+    assert dem_rule_violations([0, 1, 0], [0, 0, 0], rows) == 2
+    with pytest.raises(ValueError):
+        dem_rule_violations([0, 1], [0, 0], np.zeros((2, 6)))
+
+
+def test_read_cycles_samples_logic_levels():
+    bits = [0, 1, 1, 0]
+    time, gck, bs, int_rst, output = synthetic_run(bits, [0, 0, 0, 0], [0.0, 0.1, 0.0, 0.1])
+    read_bits, _, _, levels = read_cycles(time, gck, bs, int_rst, output, 1.8, logic=[1.8 - bs])
+    assert list(levels[:, 0]) == [1 - b for b in read_bits]
