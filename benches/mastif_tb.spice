@@ -3,7 +3,6 @@
 .include $ROOT/spice/frontend.spice
 .include $ROOT/spice/modulator.spice
 .include $ROOT/spice/mastif.spice
-.include $ROOT/build/ctrl/mastif_ctrl.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vsup vdd 0 {vdd}

@@ -1,6 +1,7 @@
 * Mastif converting: supply current averaged over ten cycles after wake-up
 
 .param ten=1u en_level={vdd} toff=1
+.include $ROOT/build/ctrl/mastif_ctrl.spice
 .include $ROOT/benches/mastif_tb.spice
 
 .save i(vsup) v(vdd) v(xdut.int_rst)

@@ -2,6 +2,7 @@
 
 * en is high for two clock cycles first, so every latch has been clocked as it would be on chip
 .param ten=0.5u en_level={vdd} toff=2.6u
+.include $ROOT/build/ctrl/mastif_ctrl.spice
 .include $ROOT/benches/mastif_tb.spice
 
 .save i(vsup)

@@ -1,7 +1,10 @@
 * Mastif wake-up: en rising to a settled bias and the first valid comparator decision
+* The controller is co-simulated: the synthesised one does not leave its wake sequence here yet.
 
 .param ten=1u en_level={vdd} toff=1
+.include $ROOT/build/ctrl/mastif_ctrl_cosim.spice
 .include $ROOT/benches/mastif_tb.spice
+
 
 .save v(vdd) v(xdut.xfe.vpb) v(xdut.gck) v(xdut.int_rst) v(xdut.bias_ok)
 .control

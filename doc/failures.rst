@@ -89,6 +89,12 @@ Slow loop at slow_cold through the p2e switch
    mid-rail, and the one-unit loop had 25 deg of phase margin (stability bench, slow_cold,
    schematic).
 
+Slice inverter in a rejected model bin
+   pfet_01v8_hvt at W = 0.42, L = 0.5 um falls in a bin whose Dsub and Pclm are negative at the
+   ss corner, which plain ngspice stops on. The conversion bench runs ngspice itself, so it would
+   have failed at slow_cold. The device is 0.84 um wide, and a setup run of every cell at the
+   three corners shows no fatal bin.
+
 Controller
 ----------
 
@@ -102,3 +108,31 @@ Controller outputs moving in the tail of p2
    With the controller on gck, sel, swap and vsel changed at gck rising while p2 and p2e were
    still closed, which would integrate a swapped emitter. The controller is clocked by p1 from the
    phase generator, so its outputs move once p2 has opened.
+
+Co-simulation time reversals
+   With the co-simulated controller, ngspice sometimes rejects a time point after the Icarus
+   model has moved past it, and the shim prints an error line for each. The conversion bench at
+   the typical corner showed 103 of them, none over 54 ps (schematic). The bench counts them,
+   prints the count and the largest, and fails a run with one over 1 ns. A plain deck has no
+   such filter, and signoff voids a deck run on any error line, so the wakeup deck, which also
+   co-simulates the controller, keeps ngspice's default trtol, with which it printed none.
+
+Synthesised controller that does not finish waking (open)
+   As kit transistors in ngspice, the synthesised controller ends its wake sequence at varying
+   times: in the run before its p1 clock buffer and output buffers, at 12 us (typical, fast_hot)
+   and 7.5 us (slow_cold); after them, never within 22 us at typical, at 10 us at fast_hot and
+   7 us at slow_cold (wakeup and power benches, schematic). Its gate-level netlist passes the
+   Icarus testbench, and the phase generator alone gives clean single edges. A run of the same
+   wakeup deck outside signoff, without ngspice's HSPICE compatibility mode, released the
+   reset at 13.1 us at typical as designed, so the two modes differ somewhere in the kit cells.
+   The wakeup bench uses the co-simulated controller until the cause is found; the power row
+   is pending.
+
+Function row missed at slow_cold and fast_hot (open, first attempt)
+   The whole-circuit run gives mu_rc 0.39468 against the model's 0.39293 at slow_cold (0.0017)
+   and 0.62830 against 0.62258 at fast_hot (0.0057), with the model fed by the integrator
+   bench's step gains (0.970 and 0.998 at slow_cold, 1.003 and 0.988 at fast_hot). At typical
+   they agree to 0.00055. The steps in the loop therefore differ from the integrator bench's
+   at the two extremes. Leakage into the floating bus of the n side when hot, and the emitters
+   settling after each DEM step in the loop, which the integrator bench (fixed DEM state) does
+   not see, are the suspects; neither has been measured yet.

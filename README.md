@@ -30,13 +30,30 @@ capacitor, so their mismatch averages out of the ratios.
 
 ## Results
 
-Figures come from `signoff sim` runs of the benches in benches/ on the schematic (xschem
-netlists, no layout yet), or from the model where the table says so. Rows that are not met stand
-in signoff/pending with the figure reached.
+Every figure below comes from the schematic (xschem netlists with estimated wire loads, no layout
+yet), simulated by `signoff run signoff/mastif.toml` in a clean clone at the commit before this
+table was written, unless the row says otherwise. Rows that are not met stand in signoff/pending.
 
-| Row | Limit | Typical | Slow, cold | Fast, hot | Source |
-|---|---|---|---|---|---|
-| Function, mu against the model | at most 0.001 | see below | see below | see below | schematic, conversion bench |
+| Row | Limit | Typical | Slow, cold | Fast, hot |
+|---|---|---|---|---|
+| Function: residue-corrected mu against the model | at most 0.001 | 0.00055 | 0.0017 (missed) | 0.0057 (missed) |
+| Ratio: DEM-averaged current ratio, 10 samples (schematic until the core is drawn) | 4.9975 to 5.0025 | 4.99995 to 5.00023 | 4.99975 to 5.00085 | 4.99996 to 5.00051 |
+| Standby current, en low, clock running | at most 2 uA | | | 0.43 uA |
+| Wake-up, en to the first valid decision (co-simulated controller, `signoff sim` at each corner) | at most 20 us | 12.0 us | 12.0 us | 10.0 us |
+| Converting current, synthesised controller | at most 70 uA | not measured (pending) | | |
+| Bias start-up error, supply ramp and en | -2 to 2 % | -0.00005 % | 0.00005 % | -0.0007 % |
+| OTA loop phase margin, worst configuration | at least 60 deg | 69.8 | 73.1 | 65.3 |
+| CMFB phase margin | at least 45 deg | 90.8 | 94.7 | 88.5 |
+| Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
+| Inaccuracy, resolution, supply sensitivity (model) | 1.5 C, 0.1 C, 0.2 C/V | not built (pending) | | |
+
+The typical conversion reads mu = 0.50383 (64 ones in 128 cycles, residue-corrected) against
+0.50438 from the model fed with the front end's operating point and the integrator bench's step
+gains, which the read-out line turns into 26.6 C at 27 C. The DEM pointer follows its rule in
+every cycle of the three runs (dem_violations = 0). The fast corner's wake-up is two cycles
+shorter than the others; the cause has not been examined.
+
+![Integrator output, bitstream and DEM state over the typical whole-circuit run](doc/conversion_typical.png)
 
 ## Use
 
