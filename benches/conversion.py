@@ -35,10 +35,6 @@ xrtrim3 vdd trim3 0 sky130_fd_pr__res_high_po W=1 L=2 mult=1 m=1
 
 
 def frontend_deck(header, netlist):
-    states = []
-    for swap in (0, 1):
-        for pointer in range(6):
-            states.append((swap, pointer))
     lines = [
         "* Mastif front end operating point in the twelve DEM states",
         f".include {header}",
@@ -50,12 +46,15 @@ def frontend_deck(header, netlist):
         "xdiode ibota ibota vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 mult=1",
         "+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'",
         "+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'",
-        "vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 0", "vt3 t3 0 {vdd}",
+        "* logic levels through kit resistors",
+        "vt0 t0_source 0 0", "vt1 t1_source 0 0", "vt2 t2_source 0 0", "vt3 t3_source 0 {vdd}",
     ]
     for unit in range(6):
-        lines.append(f"vs{unit} s{unit} 0 {{ptr == {unit} ? vdd : 0}}")
+        lines.append(f"vs{unit} s{unit}_source 0 {{ptr == {unit} ? vdd : 0}}")
+    lines.append("vsw sw_source 0 {role * vdd}")
+    for node in ["t0", "t1", "t2", "t3", "sw"] + [f"s{unit}" for unit in range(6)]:
+        lines.append(f"xr{node} {node}_source {node} 0 sky130_fd_pr__res_high_po W=1 L=2 mult=1 m=1")
     lines += [
-        "vsw sw 0 {role * vdd}",
         ".control",
         "set num_threads=1",
         "let vbesum = 0",
