@@ -477,9 +477,9 @@ C {devices/lab_pin.sym} 1040 -430 0 0 {name=l94 lab=dvbe_b}
 C {devices/lab_pin.sym} 1080 -400 0 1 {name=l95 lab=dvbe}
 C {devices/lab_pin.sym} 1080 -430 0 1 {name=l96 lab=vdd}
 T {hvt pull-ups: standby leakage} 340 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -240 0 0 {name=M25
-L=1
-W=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -240 0 0 {name=M25
+L=0.15
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -488,17 +488,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l97 lab=ea}
 C {devices/lab_pin.sym} 380 -240 0 0 {name=l98 lab=swapb}
 C {devices/lab_pin.sym} 420 -210 0 1 {name=l99 lab=e_small}
 C {devices/lab_pin.sym} 420 -240 0 1 {name=l100 lab=vss}
-T {L=1: low leakage between emitters} 340 -195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -240 0 0 {name=M26
-L=1
-W=2
+T {lvt: off gates sit 0.5 V past the emitters, so they stay off; 2 kOhm when cold} 340 -195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -240 0 0 {name=M26
+L=0.35
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -507,16 +507,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 -270 0 1 {name=l101 lab=e_small}
 C {devices/lab_pin.sym} 600 -240 0 0 {name=l102 lab=swap}
 C {devices/lab_pin.sym} 640 -210 0 1 {name=l103 lab=ea}
 C {devices/lab_pin.sym} 640 -240 0 1 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -240 0 0 {name=M27
-L=1
-W=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -240 0 0 {name=M27
+L=0.15
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -525,16 +525,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 860 -270 0 1 {name=l105 lab=eb}
 C {devices/lab_pin.sym} 820 -240 0 0 {name=l106 lab=swap}
 C {devices/lab_pin.sym} 860 -210 0 1 {name=l107 lab=e_small}
 C {devices/lab_pin.sym} 860 -240 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 -240 0 0 {name=M28
-L=1
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -240 0 0 {name=M28
+L=0.35
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -543,16 +543,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1080 -270 0 1 {name=l109 lab=e_small}
 C {devices/lab_pin.sym} 1040 -240 0 0 {name=l110 lab=swapb}
 C {devices/lab_pin.sym} 1080 -210 0 1 {name=l111 lab=eb}
 C {devices/lab_pin.sym} 1080 -240 0 1 {name=l112 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 -240 0 0 {name=M29
-L=1
-W=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -240 0 0 {name=M29
+L=0.15
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -561,16 +561,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1300 -270 0 1 {name=l113 lab=eb}
 C {devices/lab_pin.sym} 1260 -240 0 0 {name=l114 lab=swapb}
 C {devices/lab_pin.sym} 1300 -210 0 1 {name=l115 lab=e_large}
 C {devices/lab_pin.sym} 1300 -240 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -240 0 0 {name=M30
-L=1
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -240 0 0 {name=M30
+L=0.35
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -579,33 +579,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 -270 0 1 {name=l117 lab=e_large}
 C {devices/lab_pin.sym} 1480 -240 0 0 {name=l118 lab=swap}
 C {devices/lab_pin.sym} 1520 -210 0 1 {name=l119 lab=eb}
 C {devices/lab_pin.sym} 1520 -240 0 1 {name=l120 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 -240 0 0 {name=M31
-L=1
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1740 -270 0 1 {name=l121 lab=ea}
-C {devices/lab_pin.sym} 1700 -240 0 0 {name=l122 lab=swap}
-C {devices/lab_pin.sym} 1740 -210 0 1 {name=l123 lab=e_large}
-C {devices/lab_pin.sym} 1740 -240 0 1 {name=l124 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1940 -240 0 0 {name=M32
-L=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 -240 0 0 {name=M31
+L=0.15
 W=2
 nf=1
 mult=1
@@ -615,7 +597,25 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1740 -270 0 1 {name=l121 lab=ea}
+C {devices/lab_pin.sym} 1700 -240 0 0 {name=l122 lab=swap}
+C {devices/lab_pin.sym} 1740 -210 0 1 {name=l123 lab=e_large}
+C {devices/lab_pin.sym} 1740 -240 0 1 {name=l124 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 -240 0 0 {name=M32
+L=0.35
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1960 -270 0 1 {name=l125 lab=e_large}
@@ -879,55 +879,55 @@ C {devices/lab_pin.sym} 1480 140 0 0 {name=l182 lab=vbe_b}
 C {devices/lab_pin.sym} 1520 170 0 1 {name=l183 lab=vn}
 C {devices/lab_pin.sym} 1520 140 0 1 {name=l184 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 330 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 300 0 1 {name=l185 lab=sump}
-C {devices/lab_pin.sym} 400 360 0 1 {name=l186 lab=cint_p}
+C {devices/lab_pin.sym} 400 300 0 1 {name=l185 lab=cint_p}
+C {devices/lab_pin.sym} 400 360 0 1 {name=l186 lab=outn}
 T {Cint unit, 8 x 50 fF} 340 375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 330 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 300 0 1 {name=l187 lab=sump}
-C {devices/lab_pin.sym} 620 360 0 1 {name=l188 lab=cint_p}
+C {devices/lab_pin.sym} 620 300 0 1 {name=l187 lab=cint_p}
+C {devices/lab_pin.sym} 620 360 0 1 {name=l188 lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 330 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 300 0 1 {name=l189 lab=sump}
-C {devices/lab_pin.sym} 840 360 0 1 {name=l190 lab=cint_p}
+C {devices/lab_pin.sym} 840 300 0 1 {name=l189 lab=cint_p}
+C {devices/lab_pin.sym} 840 360 0 1 {name=l190 lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 330 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 300 0 1 {name=l191 lab=sump}
-C {devices/lab_pin.sym} 1060 360 0 1 {name=l192 lab=cint_p}
+C {devices/lab_pin.sym} 1060 300 0 1 {name=l191 lab=cint_p}
+C {devices/lab_pin.sym} 1060 360 0 1 {name=l192 lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 330 0 0 {name=C5 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 300 0 1 {name=l193 lab=sump}
-C {devices/lab_pin.sym} 1280 360 0 1 {name=l194 lab=cint_p}
+C {devices/lab_pin.sym} 1280 300 0 1 {name=l193 lab=cint_p}
+C {devices/lab_pin.sym} 1280 360 0 1 {name=l194 lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 330 0 0 {name=C6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 300 0 1 {name=l195 lab=sump}
-C {devices/lab_pin.sym} 1500 360 0 1 {name=l196 lab=cint_p}
+C {devices/lab_pin.sym} 1500 300 0 1 {name=l195 lab=cint_p}
+C {devices/lab_pin.sym} 1500 360 0 1 {name=l196 lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 330 0 0 {name=C7 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 300 0 1 {name=l197 lab=sump}
-C {devices/lab_pin.sym} 1720 360 0 1 {name=l198 lab=cint_p}
+C {devices/lab_pin.sym} 1720 300 0 1 {name=l197 lab=cint_p}
+C {devices/lab_pin.sym} 1720 360 0 1 {name=l198 lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 330 0 0 {name=C8 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 300 0 1 {name=l199 lab=sump}
-C {devices/lab_pin.sym} 1940 360 0 1 {name=l200 lab=cint_p}
+C {devices/lab_pin.sym} 1940 300 0 1 {name=l199 lab=cint_p}
+C {devices/lab_pin.sym} 1940 360 0 1 {name=l200 lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 520 0 0 {name=C9 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 490 0 1 {name=l201 lab=sumn}
-C {devices/lab_pin.sym} 400 550 0 1 {name=l202 lab=cint_n}
+C {devices/lab_pin.sym} 400 490 0 1 {name=l201 lab=cint_n}
+C {devices/lab_pin.sym} 400 550 0 1 {name=l202 lab=outp}
 T {Cint unit, 8 x 50 fF} 340 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 520 0 0 {name=C10 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 490 0 1 {name=l203 lab=sumn}
-C {devices/lab_pin.sym} 620 550 0 1 {name=l204 lab=cint_n}
+C {devices/lab_pin.sym} 620 490 0 1 {name=l203 lab=cint_n}
+C {devices/lab_pin.sym} 620 550 0 1 {name=l204 lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 520 0 0 {name=C11 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 490 0 1 {name=l205 lab=sumn}
-C {devices/lab_pin.sym} 840 550 0 1 {name=l206 lab=cint_n}
+C {devices/lab_pin.sym} 840 490 0 1 {name=l205 lab=cint_n}
+C {devices/lab_pin.sym} 840 550 0 1 {name=l206 lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 520 0 0 {name=C12 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 490 0 1 {name=l207 lab=sumn}
-C {devices/lab_pin.sym} 1060 550 0 1 {name=l208 lab=cint_n}
+C {devices/lab_pin.sym} 1060 490 0 1 {name=l207 lab=cint_n}
+C {devices/lab_pin.sym} 1060 550 0 1 {name=l208 lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 520 0 0 {name=C13 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 490 0 1 {name=l209 lab=sumn}
-C {devices/lab_pin.sym} 1280 550 0 1 {name=l210 lab=cint_n}
+C {devices/lab_pin.sym} 1280 490 0 1 {name=l209 lab=cint_n}
+C {devices/lab_pin.sym} 1280 550 0 1 {name=l210 lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 520 0 0 {name=C14 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 490 0 1 {name=l211 lab=sumn}
-C {devices/lab_pin.sym} 1500 550 0 1 {name=l212 lab=cint_n}
+C {devices/lab_pin.sym} 1500 490 0 1 {name=l211 lab=cint_n}
+C {devices/lab_pin.sym} 1500 550 0 1 {name=l212 lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 520 0 0 {name=C15 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 490 0 1 {name=l213 lab=sumn}
-C {devices/lab_pin.sym} 1720 550 0 1 {name=l214 lab=cint_n}
+C {devices/lab_pin.sym} 1720 490 0 1 {name=l213 lab=cint_n}
+C {devices/lab_pin.sym} 1720 550 0 1 {name=l214 lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 520 0 0 {name=C16 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 490 0 1 {name=l215 lab=sumn}
-C {devices/lab_pin.sym} 1940 550 0 1 {name=l216 lab=cint_n}
+C {devices/lab_pin.sym} 1940 490 0 1 {name=l215 lab=cint_n}
+C {devices/lab_pin.sym} 1940 550 0 1 {name=l216 lab=outp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 710 0 0 {name=M47
 L=0.15
 W=2
@@ -944,9 +944,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 680 0 1 {name=l217 lab=cint_p}
 C {devices/lab_pin.sym} 380 710 0 0 {name=l218 lab=p2e}
-C {devices/lab_pin.sym} 420 740 0 1 {name=l219 lab=outn}
+C {devices/lab_pin.sym} 420 740 0 1 {name=l219 lab=sump}
 C {devices/lab_pin.sym} 420 710 0 1 {name=l220 lab=vss}
-T {lvt W=2/2: below 10 kOhm when cold} 340 755 0 0 0.2 0.2 {}
+T {p2e on the summing-node side: it opens at virtual ground, so its charge does not follow the output} 340 755 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 710 0 0 {name=M48
 L=0.35
 W=2
@@ -961,7 +961,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 680 0 1 {name=l221 lab=outn}
+C {devices/lab_pin.sym} 640 680 0 1 {name=l221 lab=sump}
 C {devices/lab_pin.sym} 600 710 0 0 {name=l222 lab=p2eb}
 C {devices/lab_pin.sym} 640 740 0 1 {name=l223 lab=cint_p}
 C {devices/lab_pin.sym} 640 710 0 1 {name=l224 lab=vdd}
@@ -981,7 +981,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 860 680 0 1 {name=l225 lab=cint_n}
 C {devices/lab_pin.sym} 820 710 0 0 {name=l226 lab=p2e}
-C {devices/lab_pin.sym} 860 740 0 1 {name=l227 lab=outp}
+C {devices/lab_pin.sym} 860 740 0 1 {name=l227 lab=sumn}
 C {devices/lab_pin.sym} 860 710 0 1 {name=l228 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 710 0 0 {name=M50
 L=0.35
@@ -997,7 +997,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 680 0 1 {name=l229 lab=outp}
+C {devices/lab_pin.sym} 1080 680 0 1 {name=l229 lab=sumn}
 C {devices/lab_pin.sym} 1040 710 0 0 {name=l230 lab=p2eb}
 C {devices/lab_pin.sym} 1080 740 0 1 {name=l231 lab=cint_n}
 C {devices/lab_pin.sym} 1080 710 0 1 {name=l232 lab=vdd}
@@ -1088,11 +1088,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 870 0 1 {name=l249 lab=sump}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l249 lab=outn}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l250 lab=int_rst}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l251 lab=cint_p}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l252 lab=vss}
-T {L=0.5: low leakage across Cint} 340 945 0 0 0.2 0.2 {}
+T {L=0.5: low leakage across Cint, which floats in p1} 340 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 900 0 0 {name=M56
 L=0.5
 W=1.68
@@ -1109,7 +1109,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 870 0 1 {name=l253 lab=cint_p}
 C {devices/lab_pin.sym} 600 900 0 0 {name=l254 lab=rstb}
-C {devices/lab_pin.sym} 640 930 0 1 {name=l255 lab=sump}
+C {devices/lab_pin.sym} 640 930 0 1 {name=l255 lab=outn}
 C {devices/lab_pin.sym} 640 900 0 1 {name=l256 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 840 900 0 0 {name=M57
 L=0.5
@@ -1125,7 +1125,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 870 0 1 {name=l257 lab=sumn}
+C {devices/lab_pin.sym} 860 870 0 1 {name=l257 lab=outp}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l258 lab=int_rst}
 C {devices/lab_pin.sym} 860 930 0 1 {name=l259 lab=cint_n}
 C {devices/lab_pin.sym} 860 900 0 1 {name=l260 lab=vss}
@@ -1145,7 +1145,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1080 870 0 1 {name=l261 lab=cint_n}
 C {devices/lab_pin.sym} 1040 900 0 0 {name=l262 lab=rstb}
-C {devices/lab_pin.sym} 1080 930 0 1 {name=l263 lab=sumn}
+C {devices/lab_pin.sym} 1080 930 0 1 {name=l263 lab=outp}
 C {devices/lab_pin.sym} 1080 900 0 1 {name=l264 lab=vdd}
 C {devices/parax_cap.sym} 400 1090 0 0 {name=C17 gnd=vss value=50f m=1}
 C {devices/lab_pin.sym} 400 1080 0 1 {name=l265 lab=sump}
@@ -1182,6 +1182,10 @@ C {devices/parax_cap.sym} 1940 1280 0 0 {name=C32 gnd=vss value=20f m=1}
 C {devices/lab_pin.sym} 1940 1270 0 1 {name=l280 lab=ea}
 C {devices/parax_cap.sym} 400 1470 0 0 {name=C33 gnd=vss value=20f m=1}
 C {devices/lab_pin.sym} 400 1460 0 1 {name=l281 lab=eb}
+C {devices/parax_cap.sym} 620 1470 0 0 {name=C36 gnd=vss value=10f m=1}
+C {devices/lab_pin.sym} 620 1460 0 1 {name=l430 lab=cint_p}
+C {devices/parax_cap.sym} 840 1470 0 0 {name=C37 gnd=vss value=10f m=1}
+C {devices/lab_pin.sym} 840 1460 0 1 {name=l431 lab=cint_n}
 C {cells/scnet_slice.sym} 400 1660 0 0 {name=x0}
 C {devices/lab_pin.sym} 320 1660 0 0 {name=l282 lab=vdd}
 C {devices/lab_pin.sym} 320 1680 0 0 {name=l283 lab=vss}

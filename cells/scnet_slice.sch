@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 420 -620 0 1 {name=l18 lab=vss}
 T {role: dVBE bus when vsel = 0} 340 -575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -620 0 0 {name=M4
 L=0.35
-W=0.42
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 860 -620 0 1 {name=l26 lab=vss}
 T {role: VBE bus when vsel = 1} 780 -575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -620 0 0 {name=M6
 L=0.35
-W=0.42
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 1300 -590 0 1 {name=l33 lab=dvn}
 C {devices/lab_pin.sym} 1300 -620 0 1 {name=l34 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -620 0 0 {name=M8
 L=0.35
-W=0.42
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 1740 -590 0 1 {name=l41 lab=vn}
 C {devices/lab_pin.sym} 1740 -620 0 1 {name=l42 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 -620 0 0 {name=M10
 L=0.35
-W=0.42
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -209,4 +209,4 @@ C {devices/lab_pin.sym} 1960 -650 0 1 {name=l43 lab=vn}
 C {devices/lab_pin.sym} 1920 -620 0 0 {name=l44 lab=vselb}
 C {devices/lab_pin.sym} 1960 -590 0 1 {name=l45 lab=botn}
 C {devices/lab_pin.sym} 1960 -620 0 1 {name=l46 lab=vdd}
-T {pfet_01v8_lvt: conducts at mid-rail when cold; nfet_01v8 keeps the leakage low} 340 -410 0 0 0.2 0.2 {}
+T {pfet_01v8_lvt W=1: conducts at mid-rail when cold, off gate at vdd; nfet_01v8 keeps the leakage into a floating bus low} 340 -410 0 0 0.2 0.2 {}

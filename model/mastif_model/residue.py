@@ -21,13 +21,14 @@ def residue_corrected_mu(bits, start, end, step):
     return bits.sum() / count + (end - start) / (count * step)
 
 
-def read_cycles(time, gck, bs, int_rst, output, vdd, settle=3e-9, logic=()):
+def read_cycles(time, gck, bs, int_rst, output, vdd, settle=3e-9, logic=(), edges=False):
     """Bits and end-of-cycle integrator outputs from sampled waveforms of a run.
 
     A cycle ends at each rising edge of gck, when the comparator is strobed. Its bit is bs and its
     kind (reset or integrating) is int_rst, both taken in the middle of the cycle's second half.
     The output is taken just before the edge. Returns (bits, outputs, resets) per cycle, and with
     more logic waveforms a fourth array of their levels at the same instants (cycle by signal).
+    With edges, the times of the rising edges that end the cycles come last.
     """
     time = np.asarray(time, dtype=float)
     arrays = [np.asarray(a, dtype=float) for a in (gck, bs, int_rst, output, *logic)]
@@ -44,7 +45,7 @@ def read_cycles(time, gck, bs, int_rst, output, vdd, settle=3e-9, logic=()):
     falling = np.flatnonzero(high[:-1] & ~high[1:]) + 1
     if rising.size < 2 or falling.size < 1:
         raise ValueError("fewer than two clock cycles in the waveforms")
-    bits, outputs, resets, levels = [], [], [], []
+    bits, outputs, resets, levels, ends = [], [], [], [], []
     for index in rising:
         edge = time[index]
         before = falling[falling < index]
@@ -56,9 +57,45 @@ def read_cycles(time, gck, bs, int_rst, output, vdd, settle=3e-9, logic=()):
         resets.append(int(np.interp(middle, time, int_rst) > vdd / 2))
         outputs.append(float(np.interp(edge - settle, time, output)))
         levels.append([int(np.interp(middle, time, wave) > vdd / 2) for wave in extra])
+        ends.append(edge)
+    result = [np.array(bits), np.array(outputs), np.array(resets)]
     if extra:
-        return np.array(bits), np.array(outputs), np.array(resets), np.array(levels)
-    return np.array(bits), np.array(outputs), np.array(resets)
+        result.append(np.array(levels))
+    if edges:
+        result.append(np.array(ends))
+    return tuple(result)
+
+
+def decisions_against_output(time, strobe, output, ends, bits, vdd, cycles, margin):
+    """Comparator decisions that go against the sign of the output they were taken on.
+
+    The bit of cycle i is decided at the first strobe after the edge that ends cycle i - 1, on the
+    output held there; a positive output must give a VBE cycle (bit 1). Returns the number of
+    decisions, of those against the sign, of those against it by more than margin (V), and the
+    largest output (V) that was decided against its sign.
+    """
+    time = np.asarray(time, dtype=float)
+    strobe = np.asarray(strobe, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if strobe.shape != time.shape or output.shape != time.shape:
+        raise ValueError("waveforms must be of one length")
+    high = strobe > vdd / 2
+    rising = time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+    count = against = wrong = 0
+    worst = 0.0
+    for cycle in cycles:
+        if cycle < 1 or cycle >= len(bits):
+            raise ValueError(f"cycle {cycle} has no decision in the run")
+        later = rising[rising > ends[cycle - 1]]
+        if later.size == 0 or later[0] > ends[cycle]:
+            raise ValueError(f"no strobe between the edges around cycle {cycle}")
+        held = float(np.interp(later[0], time, output))
+        count += 1
+        if int(held > 0) != int(bits[cycle]):
+            against += 1
+            worst = max(worst, abs(held))
+            wrong += int(abs(held) > margin)
+    return dict(count=count, against=against, wrong=wrong, worst=worst)
 
 
 def dem_rule_violations(bits, resets, selects):

@@ -121,3 +121,47 @@ def test_read_cycles_samples_logic_levels():
     time, gck, bs, int_rst, output = synthetic_run(bits, [0, 0, 0, 0], [0.0, 0.1, 0.0, 0.1])
     read_bits, _, _, levels = read_cycles(time, gck, bs, int_rst, output, 1.8, logic=[1.8 - bs])
     assert list(levels[:, 0]) == [1 - b for b in read_bits]
+
+
+def strobe_waves(held_values, period=1e-6):
+    """A strobe 10 ns after each cycle edge and an output that holds one value a cycle."""
+    time = np.arange(0, period * (len(held_values) + 1), 1e-9)
+    strobe = np.where((time % period > 10e-9) & (time % period < 60e-9), 1.8, 0.0)
+    output = np.array([held_values[min(int(t // period), len(held_values) - 1)] for t in time])
+    ends = period * np.arange(len(held_values)) + 1e-9
+    return time, strobe, output, ends
+
+
+def test_decisions_follow_the_sign_known_answer():
+    from mastif_model.residue import decisions_against_output
+    held = [0.05, -0.02, 0.003, -0.2, 0.1]
+    time, strobe, output, ends = strobe_waves(held)
+    # bit i is decided on the output held after edge i - 1
+    right = [0, 1, 0, 1, 0]
+    result = decisions_against_output(time, strobe, output, ends, right, 1.8, range(1, 5), 5e-3)
+    assert result == dict(count=4, against=0, wrong=0, worst=0.0)
+    swapped = [0, 0, 1, 0, 1]
+    result = decisions_against_output(time, strobe, output, ends, swapped, 1.8, range(1, 5), 5e-3)
+    assert result["against"] == 4
+    assert result["wrong"] == 3
+    assert result["worst"] == pytest.approx(0.2)
+
+
+def test_small_wrong_decision_is_counted_but_not_beyond_the_margin():
+    from mastif_model.residue import decisions_against_output
+    time, strobe, output, ends = strobe_waves([0.003, -0.004, 0.01])
+    result = decisions_against_output(time, strobe, output, ends, [0, 0, 0], 1.8, range(1, 3), 5e-3)
+    assert result["against"] == 1 and result["wrong"] == 0
+    assert result["worst"] == pytest.approx(0.003)
+
+
+def test_decisions_without_a_strobe_fail():
+    from mastif_model.residue import decisions_against_output
+    time, strobe, output, ends = strobe_waves([0.05, -0.05, 0.05])
+    with pytest.raises(ValueError):
+        decisions_against_output(time, np.zeros_like(strobe), output, ends, [0, 1, 0], 1.8,
+                                 range(1, 3), 5e-3)
+    with pytest.raises(ValueError):
+        decisions_against_output(time, strobe, output[:-1], ends, [0, 1, 0], 1.8, range(1, 3), 5e-3)
+    with pytest.raises(ValueError):
+        decisions_against_output(time, strobe, output, ends, [0, 1, 0], 1.8, range(0, 3), 5e-3)

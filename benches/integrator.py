@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+"""Integrator steps of one corner, driven by the real front end with the DEM rotations running."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+sys.path.insert(0, HERE)
+
+from frontend_op import PDK_ROOT, ROOT, frontend_states, kit_resistor  # noqa: E402
+from mastif_model.loop import TRANSFER_DVBE, TRANSFER_VBE, dem_sequence, fit_integrator  # noqa: E402
+from mastif_model.residue import read_cycles  # noqa: E402
+from mastif_model.spice import printed_values, read_wrdata, run_ngspice  # noqa: E402
+
+STDCELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CYCLES = 64
+RESET_CYCLES = 2
+START_US = 4.0
+SEED = 20261222
+THRESHOLD_V = 0.2
+
+# controller outputs move 20 ns after gck rises (p1 clocks the controller) and bs 3 ns after it falls
+STATE_DELAY_NS = 20
+BIT_DELAY_NS = 503
+
+
+def bit_sequence(vbe, dvbe, cycles=CYCLES, seed=SEED):
+    """Bits that walk the output over about +-0.3 V with every kind of cycle after every kind.
+
+    A loop with a random threshold in +-THRESHOLD_V picks each bit from the ideal steps, so the
+    held outputs spread and eps can be told apart from the gains. The first bit is 0, as in a
+    conversion.
+    """
+    generator = np.random.default_rng(seed)
+    bits = np.zeros(cycles, dtype=int)
+    state, unit, output = 0, 0, 0.0
+    for cycle in range(cycles):
+        if cycle:
+            bits[cycle] = int(output > generator.uniform(-THRESHOLD_V, THRESHOLD_V))
+        if bits[cycle]:
+            output -= TRANSFER_VBE * vbe[state]
+            unit = (unit + 1) % 16
+        else:
+            output += TRANSFER_DVBE * dvbe[state]
+            state = (state + 1) % 12
+    return bits
+
+
+def pwl(times_levels):
+    points = " ".join(f"{time:.1f}n {level}" for time, level in times_levels)
+    return f"pwl({points})"
+
+
+def control_waves(bits, vdd):
+    """PWL sources for int_rst, bs, sel0..5, swap and vsel0..15 over the reset and integrating cycles."""
+    states, units = dem_sequence(bits)
+    start_ns = START_US * 1000
+    cycle_start = [start_ns + 1000 * (RESET_CYCLES + n) for n in range(len(bits))]
+    levels = {name: [] for name in ["int_rst", "bs", "swap"] + [f"sel{u}" for u in range(6)]
+              + [f"vsel{u}" for u in range(16)]}
+
+    def settle(name, time, value):
+        wave = levels[name]
+        level = vdd if value else 0
+        if not wave:
+            wave.append((0, level))
+        elif wave[-1][1] != level:
+            wave.append((time, wave[-1][1]))
+            wave.append((time + 1, level))
+
+    settle("int_rst", 0, 1)
+    settle("bs", 0, 0)
+    for name in levels:
+        if name not in ("int_rst", "bs"):
+            settle(name, 0, name in ("sel0", "vsel0"))
+    settle("int_rst", cycle_start[0] + STATE_DELAY_NS, 0)
+    for cycle, (bit, state, unit) in enumerate(zip(bits, states, units)):
+        edge = cycle_start[cycle] + STATE_DELAY_NS
+        for pointer in range(6):
+            settle(f"sel{pointer}", edge, state % 6 == pointer)
+        settle("swap", edge, state >= 6)
+        for index in range(16):
+            settle(f"vsel{index}", edge, unit == index)
+        settle("bs", cycle_start[cycle] + BIT_DELAY_NS, bit)
+    return levels, states
+
+
+def integrator_deck(header, netlist, bits, vdd, data_path):
+    waves, _ = control_waves(bits, vdd)
+    stop_us = START_US + RESET_CYCLES + len(bits) + 0.1
+    vsel = " ".join(f"vsel{index}" for index in range(16))
+    lines = [
+        "* Mastif integrator driven by the front end, bit sequence and DEM rotations from the bench",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {STDCELLS}",
+        f".include {ROOT}/spice/frontend.spice",
+        f".include {ROOT}/spice/modulator.spice",
+        "vsup vdd 0 {vdd}",
+        "xfront vdd 0 en trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 sel4 sel5 swap ea eb ibota vcm"
+        " bias_ok frontend",
+        f"xmod vdd 0 ea eb swap bs int_rst gck {vsel} ibota vcm cmp p1 modulator",
+        "* next stage on cmp and p1, as in the macro",
+        "xloadcmp cmp 0 0 vdd vdd cmp_load sky130_fd_sc_hd__inv_1",
+        "xloadp1 p1 0 0 vdd vdd p1_load sky130_fd_sc_hd__clkbuf_16",
+        "* enable and trim code 8 through kit resistors",
+        kit_resistor("en", "vdd", "en"),
+        kit_resistor("trim0", "0", "trim0"), kit_resistor("trim1", "0", "trim1"),
+        kit_resistor("trim2", "0", "trim2"), kit_resistor("trim3", "vdd", "trim3"),
+        "* 1 MHz clock with real edges through a kit buffer",
+        f"vclk clk_source 0 pulse(0 {{vdd}} {START_US}u 2n 2n 498n 1u)",
+        kit_resistor("clk", "clk_source", "clk_in"),
+        "xbclk clk_in 0 0 vdd vdd gck sky130_fd_sc_hd__buf_2",
+        "* controller outputs, each through a kit resistor and a kit buffer as in the controller",
+    ]
+    for name, wave in waves.items():
+        lines.append(f"v{name} {name}_source 0 {pwl(wave)}")
+        lines.append(kit_resistor(name, f"{name}_source", f"{name}_in"))
+        lines.append(f"xb{name} {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    lines += [
+        ".save v(gck) v(bs) v(int_rst) v(xmod.outp) v(xmod.outn)",
+        ".options trtol=1",
+        ".control",
+        "set num_threads=1",
+        f"tran 2n {stop_us:.3f}u",
+        "let diff = v(xmod.outp) - v(xmod.outn)",
+        f"wrdata {data_path} v(gck) v(bs) v(int_rst) diff",
+        'echo "integrator_done = 1"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def integrator_figures(header, netlist, work, vdd, vbe, dvbe):
+    """Runs the forced-sequence deck and fits the steps. Returns the figures and a summary."""
+    bits = bit_sequence(vbe, dvbe)
+    data = os.path.join(work, "integrator.data")
+    deck = os.path.join(work, "integrator.sp")
+    with open(deck, "w") as handle:
+        handle.write(integrator_deck(header, netlist, bits, vdd, data))
+    text = run_ngspice(deck, os.path.join(work, "integrator.log"), timeout_s=1800)
+    printed_values(text, ["integrator_done"])
+    time, (gck, bs, int_rst, output) = read_wrdata(data, 4)
+    run_bits, outputs, resets = read_cycles(time, gck, bs, int_rst, output, vdd)
+    starts = [i for i in range(1, len(resets)) if resets[i - 1] == 1 and resets[i] == 0]
+    if len(starts) != 1:
+        raise ValueError(f"expected one reset release in the run, found {len(starts)}")
+    first = starts[0]
+    window_bits = run_bits[first:first + len(bits)]
+    if len(window_bits) != len(bits) or not np.array_equal(window_bits, bits):
+        raise ValueError("the bits read back from the run are not the bits the bench drove")
+    window_outputs = outputs[first - 1:first + len(bits)]
+    states, _ = dem_sequence(bits)
+    previous = np.concatenate(([0], bits[:-1]))
+    figures, residual = fit_integrator(bits, previous, window_outputs, states, vbe, dvbe)
+    summary = dict(residual=residual, held_min=float(window_outputs[:-1].min()),
+                   held_max=float(window_outputs[:-1].max()),
+                   kinds={f"{('dvbe', 'vbe')[b]}_after_{('dvbe', 'vbe')[p]}": int(np.count_nonzero((bits == b) & (previous == p)))
+                          for b in (0, 1) for p in (0, 1)})
+    return figures, summary
+
+
+def print_figures(figures, summary):
+    print(f"gain_dvbe_after_dvbe = {figures['gain_dvbe_after_dvbe']:.6f}")
+    print(f"gain_dvbe_after_vbe = {figures['gain_dvbe_after_vbe']:.6f}")
+    print(f"gain_vbe_after_dvbe = {figures['gain_vbe_after_dvbe']:.6f}")
+    print(f"gain_vbe_after_vbe = {figures['gain_vbe_after_vbe']:.6f}")
+    print(f"eps_per_v = {figures['eps']:.6f}")
+    print(f"fit_residual_uv = {summary['residual'] * 1e6:.2f}")
+    print(f"held_min_v = {summary['held_min']:.4f}")
+    print(f"held_max_v = {summary['held_max']:.4f}")
+    worst = max(abs(figures[name] - 1) for name in ("gain_dvbe_after_dvbe", "gain_dvbe_after_vbe",
+                                                    "gain_vbe_after_dvbe", "gain_vbe_after_vbe"))
+    print(f"worst_gain_error_pct = {worst * 100:.4f}")
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    work = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vbe, dvbe = frontend_states(header, netlist, work)
+    figures, summary = integrator_figures(header, netlist, work, vdd, vbe, dvbe)
+    for kind, count in summary["kinds"].items():
+        print(f"cycles_{kind} = {count}")
+    print_figures(figures, summary)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, OSError, RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"integrator: {error}", file=sys.stderr)
+        sys.exit(1)
