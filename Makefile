@@ -15,10 +15,12 @@ HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+LAYOUTS := $(BUILD)/layout/units.gds $(BUILD)/layout/pnp_pair.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CTRL := $(BUILD)/ctrl/mastif_ctrl.spice $(BUILD)/ctrl/mastif_ctrl_cosim.spice
 
-.PHONY: all deps netlist ctrl logic test conversion signoff clean
-all: netlist ctrl
+.PHONY: all deps netlist ctrl layout logic test conversion signoff clean
+all: netlist ctrl layout
 
 netlist: $(NETLISTS)
 
@@ -27,6 +29,14 @@ $(BUILD)/xschem/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	$(XSCHEM) -o $(abspath $(BUILD)/xschem) -N $*.spice $<
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# layouts of the drawn core, from their Magic scripts
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	LAYOUT_DIR=$(BUILD)/layout $(MAGIC) $< > $(BUILD)/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 
 # controller: kit cells for the transistor benches, Icarus for co-simulation
 ctrl: $(CTRL)

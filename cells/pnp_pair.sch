@@ -52,8 +52,3 @@ C {lab_pin.sym} 1820 -1030 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 -1000 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 -970 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {end dummy} 1860 -1020 0 0 0.2 0.2 {}
-C {parax_cap.sym} 100 -740 0 0 {name=CW1 gnd=vss value=10f m=1}
-C {lab_pin.sym} 100 -750 0 0 {name=l19 sig_type=std_logic lab=ea}
-T {wire load, 100 um per emitter} 130 -760 0 0 0.2 0.2 {}
-C {parax_cap.sym} 440 -740 0 0 {name=CW2 gnd=vss value=10f m=1}
-C {lab_pin.sym} 440 -750 0 0 {name=l20 sig_type=std_logic lab=eb}
