@@ -1,11 +1,18 @@
 * Mastif front end: DEM-averaged emitter current ratio at trim code 8
 
-.include $ROOT/spice/frontend.spice
+* the bias is no part of the drawn core, so the deck brings its netlist along
+.include $ROOT/build/xschem/bias.spice
 
 .param ptr=0 role=0
 
 vsup vdd 0 {vdd}
-xfe vdd 0 en t0 t1 t2 t3 s0 s1 s2 s3 s4 s5 sw ea eb ibota vcm bias_ok frontend
+xbias vdd 0 en t0 t1 t2 t3 vpb vpc ibota vcm bias_ok bias
+xunits vdd 0 vpb vpc s0 s1 s2 s3 s4 s5 sw eau ebu units
+xpnp ea eb 0 pnp_pair
+
+* emitter currents: 0 V probes, since an extracted pnp_pair renames its devices
+vprobea eau ea 0
+vprobeb ebu eb 0
 
 * OTA bias diode
 xota ibota ibota vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 mult=1
@@ -58,8 +65,8 @@ foreach r 0 1
     op
 
     * emitter currents into the PNPs
-    let ia = @q.xfe.xpnp.xqa0.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] + @q.xfe.xpnp.xqa1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
-    let ib = @q.xfe.xpnp.xqb0.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] + @q.xfe.xpnp.xqb1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+    let ia = i(vprobea)
+    let ib = i(vprobeb)
     if $r = 0
       let ismall = ia
       let ilarge = ib
