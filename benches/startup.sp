@@ -1,13 +1,19 @@
 * Mastif bias: dead start by supply ramp and by bias_en, against the settled operating point
 
-.include $ROOT/spice/frontend.spice
+* the bias is no part of the drawn core, so the deck brings its netlist along
+.include $ROOT/build/xschem/bias.spice
 
 .param settled=1
 .param ramp=1m ton=20u
 
 * start by a supply ramp with bias_en tied high
 vsupa vdda 0 pwl(0 {settled*vdd} {ramp} {vdd})
-xfa vdda 0 ena ta0 ta1 ta2 ta3 sa0 0 0 0 0 0 0 eaa eba ibotaa vcma oka frontend
+xbiasa vdda 0 ena ta0 ta1 ta2 ta3 vpba vpca ibotaa vcma oka bias
+xunitsa vdda 0 vpba vpca sa0 0 0 0 0 0 0 eaua ebua units
+xpnpa eaa eba 0 pnp_pair
+* emitter current: 0 V probe, since an extracted pnp_pair renames its devices
+vprobea eaua eaa 0
+vprobeab ebua eba 0
 xra1 vdda ena 0 sky130_fd_pr__res_high_po W=1 L=2 mult=1 m=1
 xra2 vdda ta3 0 sky130_fd_pr__res_high_po W=1 L=2 mult=1 m=1
 xra3 vdda sa0 0 sky130_fd_pr__res_high_po W=1 L=2 mult=1 m=1
@@ -24,7 +30,11 @@ xcba eba 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 * start by a bias_en edge with the supply up
 vsupb vddb 0 {vdd}
 venb enb_d 0 pwl(0 {settled*vdd} {ton} {settled*vdd} {ton+5n} {vdd})
-xfb vddb 0 enb tb0 tb1 tb2 tb3 sb0 0 0 0 0 0 0 eab ebb ibotab vcmb okb frontend
+xbiasb vddb 0 enb tb0 tb1 tb2 tb3 vpbb vpcb ibotab vcmb okb bias
+xunitsb vddb 0 vpbb vpcb sb0 0 0 0 0 0 0 eaub ebub units
+xpnpb eab ebb 0 pnp_pair
+vprobeb eaub eab 0
+vprobebb ebub ebb 0
 xrb1 enb_d enb 0 sky130_fd_pr__res_high_po W=1 L=2 mult=1 m=1
 xrb2 vddb tb3 0 sky130_fd_pr__res_high_po W=1 L=2 mult=1 m=1
 xrb3 vddb sb0 0 sky130_fd_pr__res_high_po W=1 L=2 mult=1 m=1
@@ -41,17 +51,16 @@ xcbb ebb 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 * Gear integration: trapezoidal ringing on the PNP currents reads as a false error of several percent
 .options method=gear
 
-.nodeset v(xfa.vpb)=0.5 v(xfb.vpb)=0.5
+.nodeset v(vpba)=0.5 v(vpbb)=0.5
 
-.save @q.xfa.xpnp.xqa0.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] @q.xfa.xpnp.xqa1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
-.save @q.xfb.xpnp.xqa0.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] @q.xfb.xpnp.xqa1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+.save i(vprobea) i(vprobeb)
 .save v(oka) v(okb)
 
 .control
 * settled operating point
 op
-let iref_a = @q.xfa.xpnp.xqa0.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] + @q.xfa.xpnp.xqa1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
-let iref_b = @q.xfb.xpnp.xqa0.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] + @q.xfb.xpnp.xqa1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+let iref_a = i(vprobea)
+let iref_b = i(vprobeb)
 set iref_a = $&iref_a
 set iref_b = $&iref_b
 
@@ -59,8 +68,8 @@ set iref_b = $&iref_b
 alterparam settled = 0
 reset
 tran 0.1u 1.05m 0 0.5u
-let ia = @q.xfa.xpnp.xqa0.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] + @q.xfa.xpnp.xqa1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
-let ib = @q.xfb.xpnp.xqa0.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] + @q.xfb.xpnp.xqa1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+let ia = i(vprobea)
+let ib = i(vprobeb)
 let err_a = 100 * (ia / $iref_a - 1)
 let err_b = 100 * (ib / $iref_b - 1)
 let late_b = (abs(err_b) gt 1) * time
