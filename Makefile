@@ -16,6 +16,7 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 LAYOUTS := $(BUILD)/layout/units.gds $(BUILD)/layout/pnp_pair.gds
+PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CTRL := $(BUILD)/ctrl/mastif_ctrl.spice $(BUILD)/ctrl/mastif_ctrl_cosim.spice
 
@@ -37,6 +38,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(BUILD)/layout
 	LAYOUT_DIR=$(BUILD)/layout $(MAGIC) $< > $(BUILD)/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
+
+# picture of the drawn core, committed under doc/
+doc/core_layout.png: $(LAYOUTS) tools/plot_layout.py
+	$(PYTHON_EXE) tools/plot_layout.py $(LAYOUTS) $@
 
 # controller: kit cells for the transistor benches, Icarus for co-simulation
 ctrl: $(CTRL)
