@@ -1,6 +1,6 @@
-# Magic layout of pnp_pair: D A B B A D in one row of the kit's W3p40 PNPs
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pnp_pair.tcl
-# It writes $LAYOUT_DIR/pnp_pair.gds (default build/layout).
+# Layout of pnp_pair: D A B B A D in one row of the kit's W3p40 PNPs
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pnp_pair.tcl
+# writes $LAYOUT_DIR/pnp_pair.gds (default build/layout)
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out

@@ -1,6 +1,6 @@
-# Magic layout of units: common-centroid unit row with the steering switches and decode above it
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/units.tcl
-# It writes $LAYOUT_DIR/units.gds (default build/layout).
+# Layout of units: the unit row with its switches and decode above it
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/units.tcl
+# writes $LAYOUT_DIR/units.gds (default build/layout)
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
@@ -71,7 +71,8 @@ proc pin {name layer x y} {
     port make [expr {[lsearch $port_order $name] + 1}]
 }
 
-# Generator settings: one finger, no guard ring (the wells are tapped here), narrow gate contact
+# Generator settings: one finger, no guard ring, since the wells are tapped here. The gate
+# contact is drawn at half width so that the source and drain lines clear it.
 set common {nf 1 guard 0 polycov 50 viagate 50}
 set unit_source [list w 2 l 8 topc 0 botc 1 {*}$common]
 set cascode [list w 2 l 2 topc 1 botc 0 {*}$common]
