@@ -23,9 +23,11 @@ START_US = 4.0
 SEED = 20261222
 THRESHOLD_V = 0.2
 
-# controller outputs move 20 ns after gck rises (p1 clocks the controller) and bs 3 ns after it falls
-STATE_DELAY_NS = 20
-BIT_DELAY_NS = 503
+# The controller's outputs move just after p1 rises, 55 ns after gck at typical, and bs just after
+# p1 falls. The bench moves them 80 ns after gck rises and 10 ns after it falls, so that they never
+# move while p2 is still closed.
+STATE_DELAY_NS = 80
+BIT_DELAY_NS = 510
 
 
 def bit_sequence(vbe, dvbe, cycles=CYCLES, seed=SEED):

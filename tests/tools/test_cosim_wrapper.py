@@ -27,3 +27,11 @@ def test_every_pin_has_a_kit_cell():
     for name in CONTROL + RESULT:
         assert re.search(rf"^xout_{name} {name}_bridge .* {name} sky130_fd_sc_hd__buf_2$", text, flags=re.M)
     assert len(CONTROL) <= 32 and len(RESULT) <= 32
+
+
+def test_input_bridge_has_no_unknown_band():
+    # a band between the thresholds makes x, and 0 to x to 1 clocks a flip-flop twice
+    text = wrapper("/tmp/x.vvp")
+    low = re.search(r"adc_bridge\(in_low=\{([^}]*)\}", text).group(1)
+    high = re.search(r"in_high=\{([^}]*)\}", text).group(1)
+    assert low == high == "0.5*vdd"
