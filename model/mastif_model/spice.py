@@ -54,7 +54,12 @@ def printed_values(text, names):
 
 
 def read_wrdata(path, columns):
-    """Reads an ngspice wrdata file of `columns` vectors into (time, [vector, ...])."""
+    """Reads an ngspice wrdata file of `columns` vectors into (time, [vector, ...]).
+
+    wrdata prints nine significant digits, so two time points closer than that (a breakpoint
+    and the step after it) print as one instant; the later of such rows is kept. Time that
+    goes back is an error.
+    """
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * columns:
         raise ValueError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
@@ -62,4 +67,8 @@ def read_wrdata(path, columns):
     for column in range(1, columns):
         if not np.array_equal(data[:, 2 * column], time):
             raise ValueError(f"{path}: vectors on different time bases")
-    return time, [data[:, 2 * column + 1] for column in range(columns)]
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise ValueError(f"{path}: time goes back after {time[np.flatnonzero(step < 0)[0]]:.9e} s")
+    keep = np.append(step > 0, True)
+    return time[keep], [data[keep, 2 * column + 1] for column in range(columns)]

@@ -68,3 +68,18 @@ def test_read_wrdata(tmp_path):
     np.savetxt(path, np.column_stack([time, time, time + 1e-9, time]))
     with pytest.raises(ValueError):
         read_wrdata(path, 2)
+
+
+def test_read_wrdata_printed_instant_twice(tmp_path):
+    # a breakpoint and the step after it print as one instant: the later row stays
+    time = np.array([0.0, 1e-9, 1e-9, 2e-9])
+    values = np.array([0.0, 1.0, 5.0, 7.0])
+    path = tmp_path / "w.data"
+    np.savetxt(path, np.column_stack([time, values]))
+    read_time, (read,) = read_wrdata(path, 1)
+    assert np.array_equal(read_time, [0.0, 1e-9, 2e-9])
+    assert np.array_equal(read, [0.0, 5.0, 7.0])
+    # time that goes back is garbled
+    np.savetxt(path, np.column_stack([[0.0, 2e-9, 1e-9], [0.0, 1.0, 2.0]]))
+    with pytest.raises(ValueError):
+        read_wrdata(path, 1)
