@@ -61,6 +61,7 @@ let wrong = 0
 let failed = 0
 let t_decide_ns = 0
 let t_1mv_ns = 0
+let kick_mv = 0
 meas tran idd_avg avg i(vdda) from=1u to=21u
 let idd_ua = -1e6*idd_avg
 let previous = -1
@@ -125,7 +126,24 @@ while k lt 21
       end
     end
     let t = 1e9*t
-    echo "strobe $&k, input $&a V: $&t ns"
+
+    * differential kick on the OTA outputs
+    let tk = ts + 50n
+    let vmax = -1
+    let vmin = 1
+    meas tran vmax max vd from=$&ts to=$&tk
+    meas tran vmin min vd from=$&ts to=$&tk
+    if (vmax lt -0.5) | (vmin gt 0.5)
+      let failed = failed + 1
+    end
+    let kick = 1e3*(vmax - a)
+    if 1e3*(a - vmin) gt kick
+      let kick = 1e3*(a - vmin)
+    end
+    if kick gt kick_mv
+      let kick_mv = kick
+    end
+    echo "strobe $&k, input $&a V: $&t ns, kick $&kick mV"
     if t gt t_decide_ns
       let t_decide_ns = t
     end
@@ -147,6 +165,7 @@ if failed eq 0
   echo "wrong_decisions = $&wrong"
   echo "t_decide_ns = $&t_decide_ns"
   echo "t_decide_1mv_ns = $&t_1mv_ns"
+  echo "kick_mv = $&kick_mv"
   echo "idd_ua = $&idd_ua"
 else
   echo "failed_measures = $&failed"

@@ -35,28 +35,39 @@ C1 strobe 0 1p
 .ends
 """
 
-# Decides sign(inp - inn + offset) through a delay line for each sign; the SR latch is a
-# current-driven capacitor that holds cmp while s1 and s2 are both high.
+# Decides sign(inp - inn + offset) as held at the strobe, through a delay line for each sign. The
+# SR latch is a current-driven capacitor that holds cmp while s1 and s2 are both high. A kick
+# capacitor steps inp 20 ns after the strobe.
 COMPARATOR = """
 .subckt comparator vdd vss inp inn strobe cmp
+.model hold_switch sw vt=0.9 vh=0.1 ron=1 roff=1e12
 Bstrobe strobe_copy 0 V = V(strobe)
+Bdiff diff 0 V = V(inp) - V(inn) + {offset}
+Bopen open 0 V = V(vdd) - V(strobe_copy)
+Shold diff held open 0 hold_switch
+Cheld held 0 1p
 Tplus strobe_copy 0 strobe_plus 0 Z0=50 TD={delay_plus}
 Rplus strobe_plus 0 50
 Tminus strobe_copy 0 strobe_minus 0 Z0=50 TD={delay_minus}
 Rminus strobe_minus 0 50
-Bs1 s1 0 V = V(vdd)*(1 - (V(strobe_plus) > V(vdd)/2)*(V(inp) - V(inn) + {offset} > 0))
-Bs2 s2 0 V = V(vdd)*(1 - (V(strobe_minus) > V(vdd)/2)*(V(inp) - V(inn) + {offset} < 0))
+Bs1 s1 0 V = V(vdd)*(1 - (V(strobe_plus) > V(vdd)/2)*(V(held) > 0))
+Bs2 s2 0 V = V(vdd)*(1 - (V(strobe_minus) > V(vdd)/2)*(V(held) < 0))
 Bcmp 0 cmp I = 1m*((V(s1) < V(vdd)/2)*(V(vdd) - V(cmp)) - (V(s2) < V(vdd)/2)*V(cmp))
 Ccmp cmp 0 10f
 Rcmp cmp 0 1e12
+Tkick strobe_copy 0 strobe_late 0 Z0=50 TD=20n
+Rkick strobe_late 0 50
+Bkick kick_drive 0 V = V(vdd)*(V(strobe_late) > V(vdd)/2)
+Ckick kick_drive inp {kick + 1e-21}
 .ends
 """
 
 
 def run_bench(tmp_path, delay_plus="5n", delay_minus="5n", offset="0", swap=False, rise="1",
-              tmax="1n", edit=None):
+              kick="0", tmax="0.1n", edit=None):
     text = BENCH.read_text()
     text = re.sub(r"^\.include .*sky130_fd_sc_hd\.spice$", "", text, flags=re.M)
+    assert ".param vcm={vdd/2} tmax=0.2n" in text
     text = text.replace(".param vcm={vdd/2} tmax=0.2n", f".param vcm={{vdd/2}} tmax={tmax}")
     if swap:
         text = text.replace("Xcmp vdda vss outp outn", "Xcmp vdda vss outn outp")
@@ -65,7 +76,7 @@ def run_bench(tmp_path, delay_plus="5n", delay_minus="5n", offset="0", swap=Fals
         text = text.replace(*edit)
     title, body = text.split("\n", 1)
     header = (f".param vdd=1.8 delay_plus={delay_plus} delay_minus={delay_minus} offset={offset}"
-              f" rise={rise}\n"
+              f" rise={rise} kick={kick}\n"
               + KIT + PHASES + COMPARATOR)
     deck = tmp_path / "bench.sp"
     deck.write_text(title + "\n" + header + body)
@@ -73,7 +84,7 @@ def run_bench(tmp_path, delay_plus="5n", delay_minus="5n", offset="0", swap=Fals
                          text=True, timeout=300)
     figures = {}
     for line in run.stdout.splitlines():
-        match = re.match(r"^(wrong_decisions|t_decide_ns|t_decide_1mv_ns|failed_measures)"
+        match = re.match(r"^(wrong_decisions|t_decide_ns|t_decide_1mv_ns|kick_mv|failed_measures)"
                          r" = (\S+)$", line)
         if match:
             figures[match.group(1)] = float(match.group(2))
@@ -83,14 +94,21 @@ def run_bench(tmp_path, delay_plus="5n", delay_minus="5n", offset="0", swap=Fals
 def test_ideal_comparator(tmp_path):
     figures = run_bench(tmp_path)
     assert figures["wrong_decisions"] == 0
-    # 5 ns line after the strobe's 50 % point, plus the stand-in latch's few hundred ps
-    assert 4.9 < figures["t_decide_ns"] < 6.0
+    assert 4.9 < figures["t_decide_ns"] < 5.3
     assert figures["t_decide_1mv_ns"] == pytest.approx(figures["t_decide_ns"], abs=0.2)
+    assert figures["kick_mv"] < 0.1
+
+
+def test_kick(tmp_path):
+    # 1.6 fF from the delayed strobe onto one 288 fF input steps it by 9.9 mV
+    figures = run_bench(tmp_path, kick="1.6f")
+    assert figures["wrong_decisions"] == 0
+    assert 9.5 < figures["kick_mv"] < 10.3
 
 
 def test_delay_is_not_halved_or_doubled(tmp_path):
     figures = run_bench(tmp_path, delay_plus="10n", delay_minus="10n")
-    assert 9.9 < figures["t_decide_ns"] < 11.0
+    assert 9.9 < figures["t_decide_ns"] < 10.3
 
 
 def test_swapped_inputs(tmp_path):
@@ -107,7 +125,7 @@ def test_offset_flips_the_small_decisions(tmp_path):
 def test_slowest_sign_in_either_order(tmp_path, delays):
     figures = run_bench(tmp_path, delay_plus=delays[0], delay_minus=delays[1])
     assert figures["wrong_decisions"] == 0
-    assert 8.9 < figures["t_decide_ns"] < 10.0
+    assert 8.9 < figures["t_decide_ns"] < 9.3
 
 
 def test_dead_strobe_decides_nothing(tmp_path):
