@@ -62,7 +62,11 @@ let failed = 0
 let t_decide_ns = 0
 let t_1mv_ns = 0
 let kick_mv = 0
+let idd_avg = 1
 meas tran idd_avg avg i(vdda) from=1u to=21u
+if idd_avg gt 0.5
+  let failed = failed + 1
+end
 let idd_ua = -1e6*idd_avg
 let previous = -1
 
