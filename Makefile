@@ -87,5 +87,74 @@ conversion: deps all
 signoff: all
 	signoff run signoff/mastif.toml
 
+# crossing corners and mismatch runs, kept out of CI (make -j 2 is forced inside)
+SWEEPS := sweeps/crossings.toml
+SWEEP_DIR := $(BUILD)/sweeps
+CROSSING_CORNERS := fast_hot_1v7 slow_cold_1v9 slow_mos_fast_rc fast_mos_slow_rc
+CROSSING_BENCHES := startup stability comparator integrator ratio wakeup
+MISMATCH_BENCHES := conversion comparator integrator
+MISMATCH_SAMPLES :=
+
+# The mismatch rows of sweeps/crossings.toml are for the typical corner, so the
+# crossings leave them out: ten integrator samples would cost 40 minutes a corner.
+CROSSING_SAMPLES_integrator := --samples 0
+CROSSING_SAMPLES_comparator := --samples 0
+
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=$(SWEEP_DIR)/crossings/$(bench).%.status))
+MISMATCH_RUNS := $(MISMATCH_BENCHES:%=$(SWEEP_DIR)/mismatch/%.typical.status)
+SWEEP_TABLE := python3 tools/sweep_table.py --config $(SWEEPS) --crossings $(SWEEP_DIR)/crossings \
+	--mismatch $(SWEEP_DIR)/mismatch --corners "$(CROSSING_CORNERS)" \
+	--crossing-benches "$(CROSSING_BENCHES)" --mismatch-benches "$(MISMATCH_BENCHES)"
+
+bench_of = $(firstword $(subst ., ,$(1)))
+corner_of = $(lastword $(subst ., ,$(1)))
+
+# One signoff sim per run folder, on one core. The run is timed, and its exit
+# status is kept rather than stopping make, so that every failure reaches the table.
+define sweep_run
+	@mkdir -p $(@D)
+	@command='$(1)'; \
+	/usr/bin/time -f '%e %U %S' -o $(@:.status=.time) $$command > $(@:.status=.log) 2>&1; \
+	code=$$?; \
+	read wall user system < <(tail -1 $(@:.status=.time)); \
+	{ echo "command = $$command"; echo "exit = $$code"; echo "wall_s = $$wall"; \
+	  echo "cpu_s = $$(echo "$$user $$system" | awk '{print $$1 + $$2}')"; \
+	  echo "commit = $$(git describe --always --dirty --abbrev=12)"; } > $@; \
+	echo "$* exit $$code, $$wall s"
+endef
+
+define sweep_check
+	@failed=0; for status in $(1); do \
+	  if ! grep -qx 'exit = 0' $$status; then \
+	    failed=1; echo "FAILED $$(basename $$status .status): $$(grep -v '^ *$$' $${status%.status}.log | tail -1)"; \
+	  fi; done; exit $$failed
+endef
+
+.PHONY: crossings mismatch sweep-table crossing-runs mismatch-runs FORCE
+crossings: deps all
+	$(MAKE) -j 2 --no-print-directory crossing-runs
+	$(SWEEP_TABLE) --output doc/crossings.rst
+	$(call sweep_check,$(CROSSING_RUNS))
+
+mismatch: deps all
+	$(MAKE) -j 2 --no-print-directory mismatch-runs
+	$(SWEEP_TABLE) --output doc/crossings.rst
+	@grep -H '^gain_' $(SWEEP_DIR)/mismatch/integrator.typical/spec/integrator/*/command.log 2>/dev/null || true
+	$(call sweep_check,$(MISMATCH_RUNS))
+
+sweep-table:
+	$(SWEEP_TABLE) --output doc/crossings.rst
+
+crossing-runs: $(CROSSING_RUNS)
+mismatch-runs: $(MISMATCH_RUNS)
+
+$(SWEEP_DIR)/crossings/%.status: FORCE
+	$(call sweep_run,signoff sim -j 1 $(SWEEPS) $(call bench_of,$*) --corner $(call corner_of,$*) $(CROSSING_SAMPLES_$(call bench_of,$*)) --out $(SWEEP_DIR)/crossings/$*)
+
+$(SWEEP_DIR)/mismatch/%.status: FORCE
+	$(call sweep_run,signoff sim -j 1 $(SWEEPS) $(call bench_of,$*) --corner $(call corner_of,$*) $(if $(MISMATCH_SAMPLES),--samples $(MISMATCH_SAMPLES)) --out $(SWEEP_DIR)/mismatch/$*)
+
+FORCE:
+
 clean:
 	rm -rf $(BUILD)
