@@ -112,7 +112,7 @@ corner_of = $(lastword $(subst ., ,$(1)))
 # One signoff sim per run folder, on one core. The run is timed, and its exit
 # status is kept rather than stopping make, so that every failure reaches the table.
 define sweep_run
-	@mkdir -p $(@D)
+	@mkdir -p $(@D) && rm -f $@
 	@command='$(1)'; \
 	/usr/bin/time -f '%e %U %S' -o $(@:.status=.time) $$command > $(@:.status=.log) 2>&1; \
 	code=$$?; \
@@ -126,7 +126,8 @@ endef
 define sweep_check
 	@failed=0; for status in $(1); do \
 	  if ! grep -qx 'exit = 0' $$status; then \
-	    failed=1; echo "FAILED $$(basename $$status .status): $$(grep -v '^ *$$' $${status%.status}.log | tail -1)"; \
+	    failed=1; echo "FAILED $$(basename $$status .status):"; log=$${status%.status}.log; \
+	    grep -m 3 -E 'missed|ERROR|rror' $$log || grep -v '^ *$$' $$log | tail -1; \
 	  fi; done; exit $$failed
 endef
 

@@ -251,7 +251,7 @@ def crossing_cell(run, figure, bench_rows):
         return "no value"
     if any(missed(verdict) for verdict in verdicts):
         text += " MISSED"
-    if run.error:
+    if run.error and not any(missed(verdict) for verdict in run.verdicts.values()):
         text += f" (exit {run.status['exit']})"
     return text
 

@@ -108,3 +108,14 @@ def test_document_fails_on_garbled_values(tmp_path):
     crossings = make_runs(tmp_path)
     shutil.copy(case("values_garbled.csv"), crossings / "startup.fast_hot_1v7" / "spec" / "values.csv")
     assert sweep_table.main(arguments(tmp_path, crossings)) == 1
+
+
+def test_document_marks_a_missed_row(tmp_path):
+    crossings = make_runs(tmp_path)
+    shutil.copy(case("table_missed.md"), crossings / "startup.fast_hot_1v7" / "spec" / "table.md")
+    assert sweep_table.main(arguments(tmp_path, crossings)) == 0
+    text = (tmp_path / "crossings.rst").read_text()
+    startup = next(line for line in text.splitlines() if "| bias_error_pct" in line)
+    assert "MISSED" in startup
+    settle = next(line for line in text.splitlines() if "| t_settle_us" in line)
+    assert "MISSED" not in settle
