@@ -113,13 +113,13 @@ corner_of = $(lastword $(subst ., ,$(1)))
 # status is kept rather than stopping make, so that every failure reaches the table.
 define sweep_run
 	@mkdir -p $(@D) && rm -f $@
-	@command='$(1)'; \
+	@command='$(1)'; commit=$$(git describe --always --dirty --abbrev=12); \
 	/usr/bin/time -f '%e %U %S' -o $(@:.status=.time) $$command > $(@:.status=.log) 2>&1; \
 	code=$$?; \
 	read wall user system < <(tail -1 $(@:.status=.time)); \
 	{ echo "command = $$command"; echo "exit = $$code"; echo "wall_s = $$wall"; \
 	  echo "cpu_s = $$(echo "$$user $$system" | awk '{print $$1 + $$2}')"; \
-	  echo "commit = $$(git describe --always --dirty --abbrev=12)"; } > $@; \
+	  echo "commit = $$commit"; } > $@; \
 	echo "$* exit $$code, $$wall s"
 endef
 
