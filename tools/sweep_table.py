@@ -342,14 +342,24 @@ def document(args):
     commits = sorted({run.status["commit"] for run in made})
     extracted = sorted(set().union(*[run.extracted for run in made])) if made else []
 
-    crossings_made = [f"{bench} at {corner}" for (bench, corner), run in crossing_runs.items() if run.ran]
-    mismatch_made = [f"{bench} ({len(run.samples())} samples)" for bench, run in mismatch_runs.items() if run.ran]
+    crossings_made = []
+    for bench in crossing_benches:
+        made_at = [corner for corner in corners if crossing_runs[bench, corner].ran]
+        if made_at:
+            crossings_made.append(f"{bench} at " + ("every crossing corner" if made_at == corners
+                                                    else ", ".join(made_at)))
+    mismatch_made = []
+    for bench, run in mismatch_runs.items():
+        if run.ran:
+            asked = max([row.get("samples", 0) for row in rows.values() if row["figure"].startswith(bench + ".")])
+            mismatch_made.append(f"{bench} under mismatch with {len(run.samples())} samples"
+                                 + (f" of the {asked} that its rows ask for" if asked != len(run.samples()) else ""))
     partial = len(made) < len(named)
 
     out = ["Crossing corners and mismatch", "=============================", ""]
     if partial:
-        out += ["**Partial run.** Only these runs were made, so every other cell reads \"not run\": "
-                + (", ".join(crossings_made + mismatch_made) or "none") + ".", ""]
+        out += ["**Partial run.** Only these runs were made, and every other cell reads \"not run\": "
+                + ("; ".join(crossings_made + mismatch_made) or "none") + ".", ""]
     out += [
         "The sign-off corners pair the slow process with the cold end and the low supply, and the fast "
         "process with the hot end and the high supply. Two of the crossing corners below keep process and "
@@ -367,7 +377,7 @@ def document(args):
         "block except " + (" and ".join(extracted) if extracted else "none") + ", which "
         + ("is" if len(extracted) == 1 else "are") + " simulated as extracted layout (capacitance only).",
         "",
-        "Runs made at commit " + (", ".join(f"``{commit}``" for commit in commits) if commits else "(none)")
+        ("Runs made at commits " if len(commits) > 1 else "Runs made at commit ") + (", ".join(f"``{commit}``" for commit in commits) if commits else "(none)")
         + (" (with uncommitted changes)" if any(commit.endswith("-dirty") for commit in commits) else "") + ".",
         "",
         "A cell that shows MISSED is outside its limit. A testbench that crashed, or printed no value for a "
