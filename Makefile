@@ -94,6 +94,8 @@ CROSSING_CORNERS := fast_hot_1v7 slow_cold_1v9 slow_mos_fast_rc fast_mos_slow_rc
 CROSSING_BENCHES := startup stability comparator integrator ratio wakeup
 MISMATCH_BENCHES := conversion comparator integrator
 MISMATCH_SAMPLES :=
+# samples of one mismatch run simulated at once (signoff sim -j)
+MISMATCH_JOBS := 1
 
 # The mismatch rows of sweeps/crossings.toml are for the typical corner, so the
 # crossings leave them out: ten integrator samples would cost 40 minutes a corner.
@@ -109,7 +111,7 @@ SWEEP_TABLE := python3 tools/sweep_table.py --config $(SWEEPS) --crossings $(SWE
 bench_of = $(firstword $(subst ., ,$(1)))
 corner_of = $(lastword $(subst ., ,$(1)))
 
-# One signoff sim per run folder, on one core. The run is timed, and its exit
+# One signoff sim per run folder, on one core (a mismatch run on MISMATCH_JOBS cores). The run is timed, and its exit
 # status is kept rather than stopping make, so that every failure reaches the table.
 define sweep_run
 	@mkdir -p $(@D) && rm -f $@
@@ -153,7 +155,7 @@ $(SWEEP_DIR)/crossings/%.status: FORCE
 	$(call sweep_run,signoff sim -j 1 $(SWEEPS) $(call bench_of,$*) --corner $(call corner_of,$*) $(CROSSING_SAMPLES_$(call bench_of,$*)) --out $(SWEEP_DIR)/crossings/$*)
 
 $(SWEEP_DIR)/mismatch/%.status: FORCE
-	$(call sweep_run,signoff sim -j 1 $(SWEEPS) $(call bench_of,$*) --corner $(call corner_of,$*) $(if $(MISMATCH_SAMPLES),--samples $(MISMATCH_SAMPLES)) --out $(SWEEP_DIR)/mismatch/$*)
+	$(call sweep_run,signoff sim -j $(MISMATCH_JOBS) $(SWEEPS) $(call bench_of,$*) --corner $(call corner_of,$*) $(if $(MISMATCH_SAMPLES),--samples $(MISMATCH_SAMPLES)) --out $(SWEEP_DIR)/mismatch/$*)
 
 FORCE:
 
