@@ -161,3 +161,9 @@ FORCE:
 
 clean:
 	rm -rf $(BUILD)
+
+# breakpoints through the p1 edges (42 to 84 ns after gck rises and 520 to 532 ns from fast_hot
+# to slow_cold in a run of the phase generator, with margin for the crossing corners); the file is
+# committed with its generator
+benches/edge_steps.spice: tools/edge_steps.py
+	python3 tools/edge_steps.py $@ --spacing 0.5n 35:100 512:545

@@ -1,14 +1,22 @@
 * Mastif converting: supply current averaged over ten cycles after wake-up
 
 .param ten=1u en_level={vdd} toff=1
+* Largest time step. The flip-flops' inner nodes hold too little charge for the truncation-error
+* control, so a step that jumps across a p1 edge can leave them toggled before the edge (a short
+* deck of the controller and the phase generator lost wake counts with trtol = 1 alone). trtol = 1
+* and breakpoints every 0.5 ns through the p1 edges of every corner keep the steps short there.
+.param tmax=5n
+.csparam tmax_step={tmax}
+.options trtol=1
+.include $ROOT/benches/edge_steps.spice
 .include $ROOT/build/ctrl/mastif_ctrl.spice
 .include $ROOT/benches/mastif_tb.spice
 
 .save i(vsup) v(vdd) v(xdut.int_rst)
 .control
-tran 1n 28u 0 5n
+tran 1n 24.5u 0 $&tmax_step
 let idd = -i(vsup)
-* the controller leaves reset near 14 us; ten cycles after it
+* the controller leaves reset near 12 us at typical; ten cycles after it
 let vhalf = v(vdd)[0] / 2
 meas tran t_run when v(xdut.int_rst)=$&vhalf fall=1
 let t_start = t_run + 2u

@@ -1,14 +1,22 @@
 * Mastif wake-up: en rising to a settled bias and the first valid comparator decision
-* The controller is co-simulated: the synthesised one does not leave its wake sequence here yet.
+* The controller is the synthesised one, as kit cells.
 
 .param ten=1u en_level={vdd} toff=1
-.include $ROOT/build/ctrl/mastif_ctrl_cosim.spice
+* Largest time step. The flip-flops' inner nodes hold too little charge for the truncation-error
+* control, so a step that jumps across a p1 edge can leave them toggled before the edge (a short
+* deck of the controller and the phase generator lost wake counts with trtol = 1 alone). trtol = 1
+* and breakpoints every 0.5 ns through the p1 edges of every corner keep the steps short there.
+.param tmax=5n
+.csparam tmax_step={tmax}
+.options trtol=1
+.include $ROOT/benches/edge_steps.spice
+.include $ROOT/build/ctrl/mastif_ctrl.spice
 .include $ROOT/benches/mastif_tb.spice
 
 
 .save v(vdd) v(xdut.xfe.vpb) v(xdut.gck) v(xdut.int_rst) v(xdut.bias_ok)
 .control
-tran 1n 22u 0 5n
+tran 1n 22u 0 $&tmax_step
 * 1 % of a weak-inversion unit current is 0.34 mV on vpb (n = 1.3)
 meas tran vpb_final find v(xdut.xfe.vpb) at=21u
 let vpb_error = abs(v(xdut.xfe.vpb) - vpb_final)

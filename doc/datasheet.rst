@@ -74,5 +74,9 @@ Results
 -------
 
 The results and the run behind each figure are in the table of the README. Every figure there
-says whether it comes from the schematic, the extracted layout or the model. No figure comes from
-an extracted layout yet, because the core is not drawn.
+says whether it comes from the schematic, the extracted layout or the model. The core (units and
+pnp_pair) is drawn and extracted with its capacitances, and every whole-circuit bench simulates
+it so; the other blocks are still simulated from their schematics.
+
+.. image:: core_layout.png
+   :alt: Layout of units (six unit sources and cascodes between dummies) and pnp_pair (ABBA)

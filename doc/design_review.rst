@@ -133,3 +133,97 @@ Cases found while building the first cut
        one-unit loop had 25 deg.
      - Low-resistance p2e and p1e gates at every corner.
      - Stability bench at slow_cold.
+
+Review of the first cut
+-----------------------
+
+The whole-circuit runs of the first cut were read cycle by cycle (each decision against the
+integrator output at the strobe, each step by kind and by the cycle before) and with short decks
+of single blocks. Rows 13 to 17 are the findings of that review; rows 18 to 20 review the changes
+that mended them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 22 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - The benches did not resolve the comparator's regeneration or the controller's clock edges
+     - high
+     - With 2 ns steps and trtol = 7, 37 of 127 decisions at typical went against the sign of the
+       integrator output (one at +0.20 V) and at fast_hot the output climbed to +1.06 V. The
+       comparator alone decided +-20 and +-50 mV wrongly. The kit-cell controller's wake counter
+       lost and gained counts.
+     - trtol = 1 in every deck with logic or the comparator; 2 ns bound in the conversion deck,
+       0.2 ns in the comparator deck, breakpoints every 0.5 ns through the p1 edges in the power
+       and wakeup decks. A short deck of the controller showed the lost counts numerical.
+     - Conversion bench prints wrong_decisions and decisions_against_sign (0 at every corner);
+       comparator bench, +-1 to +-50 mV after a decision of each sign, at every corner; the
+       step-refinement runs of doc/failures.rst ("Time steps too long ...").
+   * - 14
+     - The sampling buses did not settle at slow_cold
+     - high
+     - A dVBE step after a dVBE cycle had gain 0.957, after a VBE cycle 1.000 (slow_cold).
+     - Low-Vt swap mux and wider slice PMOS; the after-kind gains at slow_cold are now 0.99873 to
+       1.0028. The remaining 0.41 % (small emitter settling after a VBE bus recharge) is an open
+       note in doc/failures.rst.
+     - Integrator bench (after-kind gains, every corner); function row at slow_cold.
+   * - 15
+     - Signal-dependent injection of the p2e switch
+     - high
+     - eps = +0.0086 per volt of held output at typical.
+     - Cint switched at the summing node (row 18); eps is -0.00041, -0.00029 and -0.00061 per
+       volt at typical, slow_cold and fast_hot. Under mismatch it spreads to -0.0041 to +0.0039
+       (open, doc/failures.rst).
+     - Integrator bench prints eps_per_v at every corner; integrator_mismatch row in
+       sweeps/crossings.toml (make mismatch).
+   * - 16
+     - The integrator bench's gains were not the loop's
+     - medium
+     - Gains normalised to the bench's own transient dVBE, taken at large held outputs with DEM
+       fixed, so the model could not match the loop.
+     - The bench drives the real front end, rotates DEM and the VBE unit, normalises to the
+       operating point of the same DEM states, and fits four after-kind gains and eps at small
+       held outputs; the conversion bench feeds them to the model.
+     - Function row at every corner (mu_error 3.8e-5, 8.9e-5, 1.0e-5); conversion_mismatch row
+       (make mismatch).
+   * - 17
+     - The power row was unmeasured and wake-up measured without the real controller
+     - medium
+     - The kit-cell controller never left its wake sequence in the power bench at typical.
+     - Numerical (row 13); the power and wakeup benches run the kit-cell controller with
+       breakpoints through the p1 edges.
+     - Power row at typical, wakeup row at every corner (signoff run signoff/mastif.toml).
+   * - 18
+     - Cint switched at the summing node
+     - medium
+     - Moving the p2e switches to the summing-node side puts their charge on a node that does not
+       move with the output, but adds the switch resistance in series with Cint in the loop,
+       and leaves the plates cint_p/n floating while p2e is open.
+     - Reset switches short Cint through the same plates; the wire loads on cint_p/n are in the
+       schematic. The one-unit loop keeps 89.5 to 103.2 deg of phase margin and the CMFB 89.7 to
+       95.3 deg (stability bench, schematic, three corners).
+     - Stability bench (ota_stability, cmfb_stability at every corner); integrator bench eps.
+   * - 19
+     - Buses held on their p1 sources through the other kind of cycle
+     - medium
+     - A bus left floating through a cycle of the other kind picks up off-switch leakage at
+       fast_hot (VBE gain 1.0074) and must be recharged at the start of the next cycle of its kind.
+     - hold_d = p1 | vbe and hold_v = p1 | dvbe keep dvp, dvn, vp and vn on their sources. The
+       recharge of the VBE bus is what the small emitter still settles from at slow_cold
+       (row 14).
+     - Integrator bench (after-kind gains at fast_hot 0.99883 to 0.99957); switch_leakage row of
+       signoff/core.toml (3.0e-5 % at fast_hot, extracted).
+   * - 20
+     - Co-simulation bridge with one threshold
+     - low
+     - A band between the bridge's low and high thresholds read as x and gave Icarus two rising
+       edges on a slow p1 edge, so the DEM pointer skipped (8 dem_violations in 128 cycles).
+     - in_low = in_high = vdd/2. The kit-cell controller, which the power and wakeup benches
+       run, has real inputs and no such band.
+     - Test of tools/cosim_wrapper.py; conversion bench prints dem_violations (0 at every corner).

@@ -62,9 +62,27 @@ CMFB loop that could not be opened at the pins
 
 Comparator memory
    The NAND latch loaded a1 and a2 differently depending on the held state, so 1 mV decisions
-   followed the previous one. Two inverters per side isolate the latch. At fast_hot a 1 mV input
-   still gives the wrong sign (benches/comparator.sp), which is open; a first-order loop tolerates
-   it.
+   followed the previous one. Two inverters per side isolate the latch.
+
+Comparator wrong at 1 mV at fast_hot (numerical)
+   With 2 ns steps and ngspice's default trtol of 7, the comparator bench decided 1 mV at fast_hot,
+   and at other corners +-20 and +-50 mV, with the wrong sign, and a 1 mV decision at typical
+   flipped when only a supply source was added. The regeneration was stepped over, not wrong: the
+   bench now runs with trtol = 1 and a 0.2 ns step bound, and every decision from +-1 to +-50 mV
+   after a decision of each sign is right at the three corners (decision times 0.55, 1.11 and
+   0.41 ns at typical, slow_cold and fast_hot); a run at 0.02 ns gives the same signs and moves
+   the slowest decision by under 0.1 ns (comparator bench, schematic). The cell is unchanged.
+
+Comparator offset under mismatch (open)
+   Under mismatch at typical, 4 to 6 of the 21 decisions of each of ten samples go wrong
+   (make mismatch, schematic). In each sample the wrong ones all have one sign and are the same
+   after a decision of either sign, at +-1, +-2 and sometimes +-5 mV, and +-20 mV is always
+   right: a static input offset between 1 and 20 mV, with the input pair at W/L = 2/0.3 um and
+   the latch at 1/0.15 um. The architecture counts offset as harmless to a first-order loop, and
+   the three whole-circuit mismatch runs agree with their models to 0.00015 in mu, but one of them
+   (sample 2) has 6 decisions against the sign of the integrator output, the worst at 15.4 mV,
+   which the conversion mismatch row counts. Not mended yet: a larger input pair or an offset-
+   stored preamplifier would move the OTA's load and the kick, and needs its own review.
 
 Comparator latch at its metastable point in standby
    The first standby run gave 92.7 uA at fast_hot (standby bench, schematic). The operating point
@@ -117,22 +135,104 @@ Co-simulation time reversals
    such filter, and signoff voids a deck run on any error line, so the wakeup deck, which also
    co-simulates the controller, keeps ngspice's default trtol, with which it printed none.
 
-Synthesised controller that does not finish waking (open)
-   As kit transistors in ngspice, the synthesised controller ends its wake sequence at varying
-   times: in the run before its p1 clock buffer and output buffers, at 12 us (typical, fast_hot)
-   and 7.5 us (slow_cold); after them, never within 22 us at typical, at 10 us at fast_hot and
-   7 us at slow_cold (wakeup and power benches, schematic). Its gate-level netlist passes the
-   Icarus testbench, and the phase generator alone gives clean single edges. A run of the same
-   wakeup deck outside signoff, without ngspice's HSPICE compatibility mode, released the
-   reset at 13.1 us at typical as designed, so the two modes differ somewhere in the kit cells.
-   The wakeup bench uses the co-simulated controller until the cause is found; the power row
-   is pending.
+Synthesised controller that did not finish waking (numerical)
+   As kit transistors in ngspice, the synthesised controller ended its wake sequence at varying
+   times: never within 22 us at typical, at 10 us at fast_hot and 7 us at slow_cold (wakeup and
+   power benches, schematic), while its gate-level netlist passes the Icarus testbench. A short
+   deck of the controller and the phase generator alone, with clock, en, bias_ok and cmp through
+   kit resistors, told numerics from circuit. Over 12 to 14 p1 cycles at typical, the four-bit
+   wake counter went 5 -> 6 -> 5 with trtol = 7 and 5 ns steps, stuck at 1 with trtol = 1, and
+   stuck or jumped with Gear integration, or with bypass off and the KLU solver (jumping 3 -> 8).
+   It counted 0 to 8 in single steps, one a p1 edge, with breakpoints every 20 ps or every
+   0.5 ns through the p1 edges, and also with chgtol lowered to 1e-17. A circuit race would not
+   depend on the step, so the loss was numerical: the flip-flops' inner nodes hold too little
+   charge for the truncation-error control, and a step across a p1 edge that is rejected leaves
+   them toggled. The power and wakeup decks now run with trtol = 1 and breakpoints every 0.5 ns
+   through the p1 edges of every corner (benches/edge_steps.spice, made by tools/edge_steps.py),
+   and both use the kit-cell controller; the co-simulated one stays only in the conversion
+   bench.
 
-Function row missed at slow_cold and fast_hot (open, first attempt)
-   The whole-circuit run gives mu_rc 0.39468 against the model's 0.39293 at slow_cold (0.0017)
-   and 0.62830 against 0.62258 at fast_hot (0.0057), with the model fed by the integrator
-   bench's step gains (0.970 and 0.998 at slow_cold, 1.003 and 0.988 at fast_hot). At typical
-   they agree to 0.00055. The steps in the loop therefore differ from the integrator bench's
-   at the two extremes. Leakage into the floating bus of the n side when hot, and the emitters
-   settling after each DEM step in the loop, which the integrator bench (fixed DEM state) does
-   not see, are the suspects; neither has been measured yet.
+Function row missed at slow_cold and fast_hot (closed)
+   The whole-circuit run gave mu_rc 0.39468 against the model's 0.39293 at slow_cold (0.0017)
+   and 0.62830 against 0.62258 at fast_hot (0.0057). Four causes were found and mended, each in
+   its own note here: steps too long for the comparator and the phase edges, buses that did not
+   settle at slow_cold, charge from the p2e switch proportional to the held output, and leakage
+   into floating buses at fast_hot. With the integrator bench rebuilt to measure under the
+   loop's own conditions, the 128-cycle runs agree with the model to 3.8e-5 (typical, mu_rc
+   0.50359 against 0.50355), 8.9e-5 (slow_cold, 0.39872 against 0.39863) and 1.0e-5 (fast_hot,
+   0.61691 against 0.61690), with 127 decisions, none against the sign of the output and the
+   model's bits equal to the circuit's in all 128 cycles (conversion bench, signoff sim at each
+   corner, units and pnp_pair extracted, the rest schematic).
+
+Time steps too long for the comparator and the phase edges
+   With 2 ns steps and trtol = 7, 37 of 127 decisions at typical went against the sign of the
+   integrator output (one at +0.20 V) and at fast_hot the output climbed to +1.06 V. The
+   conversion deck now runs with trtol = 1 and a 2 ns step bound; the comparator deck with
+   trtol = 1 and 0.2 ns; the power and wakeup decks with trtol = 1, 5 ns and breakpoints through
+   the p1 edges.
+
+Slow buses at slow_cold
+   A dVBE step after a dVBE cycle had gain 0.957 and one after a VBE cycle 1.000 at slow_cold,
+   because the swap mux (pfet_01v8 at mid-rail) and the slice switches were 38 to 133 kOhm there.
+   The swap mux is now nfet_01v8_lvt 2/0.15 um and pfet_01v8_lvt 4/0.35 um, and the slices' PMOS
+   are 1 um wide. The after-kind gains at slow_cold are now 0.99873, 1.0028, 1.0008 and 0.99863
+   (integrator bench, signoff sim).
+
+Small emitter settling after a VBE bus recharge at slow_cold (open, first attempt)
+   At slow_cold a dVBE step after a VBE cycle is still 0.41 % larger than one after a dVBE cycle
+   (1.0028 against 0.99873), over the 0.1 % aim. The small emitter settles with a time constant of
+   about 58 ns after the VBE bus is recharged at the start of p1 (a dip of -51.6 mV at 100 ns), and
+   ends p1 230 uV lower after a VBE cycle. The model takes the four after-kind gains as measured,
+   and the function row is met at slow_cold (8.9e-5), so this costs nothing in mu; the attempt
+   still to make is to precharge the VBE bus from the large emitter early in p1.
+
+Signal-dependent charge from the p2e switch on Cint
+   Every step carried an error of +0.0086 per volt of held output (integrator bench, typical), from
+   the charge of the p2e switch that sat between Cint and the OTA output side. Cint is now switched
+   at the summing node: its plates are cint_p/n on the switch side and outn/outp, and the p2e
+   switches sit between cint_p/n and the summing nodes, where the voltage does not move with the
+   output. eps is now -0.00041, -0.00029 and -0.00061 per volt at typical, slow_cold and fast_hot
+   (integrator bench, signoff sim).
+
+Leakage into floating buses at fast_hot
+   With the unused bus floating through a cycle of the other kind, the VBE step gain at fast_hot
+   was 1.0074 (and 1.0037 at typical): the VBE unit's slice NMOS leaks at Vgs = 0 into dvp. The
+   buses are now held on their p1 sources through the other kind of cycle (hold_d = p1 | vbe and
+   hold_v = p1 | dvbe drive the bus switches), and the VBE gains at fast_hot are 0.99946 and
+   0.99893 (integrator bench, signoff sim).
+
+Integrator bench under other conditions than the loop
+   The first integrator bench took its gains with its own transient dVBE, large held outputs and a
+   fixed DEM state, so the model could not match the loop. The bench now drives the real front end
+   with a forced bit sequence through the controller's output buffers, rotates the DEM pointer
+   and the VBE unit as the controller does, and fits four after-kind gains, normalised to the
+   operating-point VBE and dVBE of the same DEM states, and eps per volt of held output, at held
+   outputs near zero. A fit with a separate offset term was degenerate with eps at held outputs
+   that small; the fit has no offset term and prints its residual (98 to 167 uV).
+
+wrdata rows printed at one instant
+   wrdata prints nine significant digits, so a breakpoint and the step after it can print as one
+   time, and the integrator bench's reader stopped on "time must increase". The reader keeps the
+   later of such rows and still fails on time that goes back.
+
+Co-simulation bridge with two thresholds
+   The bridge from the analog nets into the Icarus controller had a band between its low and high
+   thresholds that read as x, so a slow p1 edge gave Icarus two rising edges, and the DEM pointer
+   skipped: 8 dem_violations in a 128-cycle run. in_low and in_high are now both vdd/2
+   (tools/cosim_wrapper.py, with a test), and the runs show 0 violations.
+
+Integrator step error under mismatch (open, first attempt)
+   Under mismatch at typical eps ranges from -0.0041 to +0.0039 per volt over ten samples (9 of
+   them outside the +-0.001 aim) and the after-kind gains from 0.9931 to 1.0065 (make mismatch,
+   schematic), against -0.0004 and 0.9987 to 1.0003 without mismatch. The model takes the
+   sample's figures, and the three whole-circuit mismatch runs agree with it to 0.00015 in mu, so
+   the error is modelled, not hidden; it comes from the mismatch of the two halves' switches and
+   capacitors, and has not been traced to one device yet.
+
+Layout
+------
+
+Latch-up tap rules in the first drawn core
+   The first Magic scripts of units and pnp_pair left 44 places too far from a well or substrate
+   tap (rules LU.2 and LU.3). Each column of units now has an n-tap and each slice a second p-tap,
+   and DRC is clean (signoff run signoff/core.toml).

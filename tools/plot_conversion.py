@@ -23,7 +23,8 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.8)
     args = parser.parse_args()
 
-    time, (gck, bs, int_rst, output, *dem) = read_wrdata(os.path.join(args.run, "conversion.data"), 11)
+    # columns as benches/conversion.py writes them: gck, bs, int_rst, output, strobe, sel0..5, swap
+    time, (gck, bs, int_rst, output, _strobe, *dem) = read_wrdata(os.path.join(args.run, "conversion.data"), 12)
     bits, outputs, resets, selects = read_cycles(time, gck, bs, int_rst, output, args.vdd, logic=dem)
     first = next(i for i in range(1, len(resets)) if resets[i - 1] and not resets[i])
     cycles = range(len(bits) - first)
@@ -41,7 +42,7 @@ def main():
     bottom.set_ylabel("DEM state")
     bottom.set_yticks([0, 6, 11])
     bottom.set_xlabel("integrating cycle")
-    figure.suptitle(f"Whole circuit, schematic, {len(bits) - first} cycles, density "
+    figure.suptitle(f"Whole circuit, extracted core, {len(bits) - first} cycles, density "
                     f"{bits[first:].mean():.3f}")
     figure.tight_layout()
     figure.savefig(args.output, dpi=90)

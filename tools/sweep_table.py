@@ -42,7 +42,9 @@ def read_table(path):
     """Rows of spec/table.md keyed by their Row cell, each a dict of the other columns."""
     with open(path) as handle:
         lines = [line.strip() for line in handle if line.strip()]
-    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    # a cell may hold an escaped bar, \|, as in |mu - model mu|
+    cells = [[cell.strip().replace("\0", "|") for cell in
+              line.replace("\\|", "\0").strip("|").split("|")] for line in lines]
     if len(cells) < 2 or cells[0] != TABLE_HEADER or set("".join(cells[1])) - set("-"):
         raise ValueError(f"{path}: expected a table with the columns {', '.join(TABLE_HEADER)}")
     table = {}

@@ -119,3 +119,13 @@ def test_document_marks_a_missed_row(tmp_path):
     assert "MISSED" in startup
     settle = next(line for line in text.splitlines() if "| t_settle_us" in line)
     assert "MISSED" not in settle
+
+
+def test_table_cell_with_escaped_bar(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                    "|---|---|---|---|---|---|---|---|\n"
+                    "| run: \\|mu - model mu\\| | at most 0.001 | 4e-05 |  | typical | 4e-05 | 4e-05 | met |\n")
+    table = sweep_table.read_table(path)
+    assert list(table) == ["run: |mu - model mu|"]
+    assert table["run: |mu - model mu|"]["Worst"] == "4e-05"

@@ -30,28 +30,37 @@ capacitor, so their mismatch averages out of the ratios.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads, no layout
-yet), simulated by `signoff run signoff/mastif.toml` in a clean clone at the commit before this
-table was written, unless the row says otherwise. Rows that are not met stand in signoff/pending.
+Each row names the run that made it and whether it comes from the schematic or the extracted
+layout. "Extracted core" means units and pnp_pair from their Magic layouts with extracted
+capacitances and every other block from its schematic; every whole-circuit bench is simulated so.
+Rows that are not met, and figures not yet measured, stand in signoff/pending.
 
-| Row | Limit | Typical | Slow, cold | Fast, hot |
-|---|---|---|---|---|
-| Function: residue-corrected mu against the model | at most 0.001 | 0.00055 | 0.0017 (missed) | 0.0057 (missed) |
-| Ratio: DEM-averaged current ratio, 10 samples (schematic until the core is drawn) | 4.9975 to 5.0025 | 4.99995 to 5.00023 | 4.99975 to 5.00085 | 4.99996 to 5.00051 |
-| Standby current, en low, clock running | at most 2 uA | | | 0.43 uA |
-| Wake-up, en to the first valid decision (co-simulated controller, `signoff sim` at each corner) | at most 20 us | 12.0 us | 12.0 us | 10.0 us |
-| Converting current, synthesised controller | at most 70 uA | not measured (pending) | | |
-| Bias start-up error, supply ramp and en | -2 to 2 % | -0.00005 % | 0.00005 % | -0.0007 % |
-| OTA loop phase margin, worst configuration | at least 60 deg | 69.8 | 73.1 | 65.3 |
-| CMFB phase margin | at least 45 deg | 90.8 | 94.7 | 88.5 |
-| Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
-| Inaccuracy, resolution, supply sensitivity (model) | 1.5 C, 0.1 C, 0.2 C/V | not built (pending) | | |
+| Row | Limit | Typical | Slow, cold | Fast, hot | Run |
+|---|---|---|---|---|---|
+| Function: residue-corrected mu against the model fed with the same corner's block figures | at most 0.001 | 3.8e-5 | 8.9e-5 | 1.0e-5 | conversion bench, `signoff sim` at each corner, extracted core |
+| Decisions against the sign of the integrator output (of 127), output range | 0 | 0, -0.16 to +0.17 V | 0 | 0 | same runs |
+| Ratio: DEM-averaged current ratio, 10 mismatch samples | 4.9975 to 5.0025 | 4.99996 to 5.00019 | 4.99995 to 5.00032 | 4.99996 to 5.00011 | `signoff run signoff/core.toml`, extracted core |
+| Off-switch leakage, share of the unit current | at most 0.005 % | | | 3.0e-5 % | `signoff run signoff/core.toml`, extracted core |
+| Standby current, en low, clock running | at most 2 uA | | | 0.43 uA | standby bench, schematic |
+| Wake-up, en to the first valid decision, kit-cell controller | at most 20 us | 12.0 us | 12.0 us | 12.0 us | wakeup bench, `signoff sim` at each corner, extracted core |
+| Converting current, kit-cell controller | at most 70 uA | 36.9 uA | | | power bench, `signoff sim`, extracted core |
+| Bias start-up error, supply ramp and en | -2 to 2 % | -0.00005 % | 0.00005 % | -0.0007 % | startup bench, schematic |
+| OTA loop phase margin, worst configuration | at least 60 deg | 94.3 | 103.2 | 89.5 | stability bench, `signoff sim`, schematic |
+| CMFB phase margin | at least 45 deg | 91.4 | 95.3 | 89.7 | same runs |
+| Comparator: decisions from +-1 to +-50 mV after each sign, wrong / slowest | 0 wrong, at most 100 ns | 0, 0.55 ns | 0, 1.11 ns | 0, 0.41 ns | comparator bench, `signoff sim`, schematic |
+| Integrator: after-kind step gains, eps per volt of held output | (aim: within 0.1 %, 0.001/V) | 0.99875 to 1.0003, -0.00041 | 0.99863 to 1.0028, -0.00029 | 0.99883 to 0.99957, -0.00061 | integrator bench, `signoff sim`, extracted core |
+| Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus testbench |
+| Inaccuracy, resolution, supply sensitivity (model) | 1.5 C, 0.1 C, 0.2 C/V | not built (pending) | | | |
 
-The typical conversion reads mu = 0.50383 (64 ones in 128 cycles, residue-corrected) against
-0.50438 from the model fed with the front end's operating point and the integrator bench's step
-gains, which the read-out line turns into 26.6 C at 27 C. The DEM pointer follows its rule in
-every cycle of the three runs (dem_violations = 0). The fast corner's wake-up is two cycles
-shorter than the others; the cause has not been examined.
+Area of the drawn core: units 4136.5 um2, pnp_pair 295.6 um2 (`signoff run signoff/core.toml`).
+The crossing corners (supply against process, passives against transistors) and the mismatch
+runs of the whole circuit, the comparator and the integrator are in doc/crossings.rst, with their
+misses.
+
+The typical conversion reads mu = 0.50359 (64 ones in 128 cycles, residue-corrected) against
+0.50355 from the model, which the read-out line turns into 26.5 C at 27 C. The model's bits equal
+the circuit's in all 128 cycles at each corner, and the DEM pointer follows its rule in every
+cycle (dem_violations = 0).
 
 ![Integrator output, bitstream and DEM state over the typical whole-circuit run](doc/conversion_typical.png)
 
