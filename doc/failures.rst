@@ -171,6 +171,17 @@ Time steps too long for the comparator and the phase edges
    trtol = 1 and 0.2 ns; the power and wakeup decks with trtol = 1, 5 ns and breakpoints through
    the p1 edges.
 
+   Step refinement at typical. The conversion bench with a 0.2 ns bound in place of 2 ns gives
+   mu_rc 0.503620 against 0.503590 and mu_error 5.4e-5 against 3.8e-5 (a move of 1.6e-5, against
+   a tenth of the 0.00096 margin), the same 127 decisions with none against the sign of the
+   output, the same output range (-0.1644 to +0.1684 V) and the model's bits in all 128 cycles;
+   it took 42 CPU-minutes against about 16. The 2 ns figures come from `signoff sim`, the 0.2 ns
+   ones from benches/conversion.py run by hand on the same corner header and netlist (extracted
+   core, schematic elsewhere). The power and wakeup benches at a 0.5 ns bound in place of 5 ns
+   did not finish within signoff's 30 minutes at typical, so their refinement is not shown yet
+   (signoff/pending); at 5 ns with the breakpoints they give 36.90 uA (28 CPU-minutes) and
+   12.0 us at all three corners (22 CPU-minutes each).
+
 Slow buses at slow_cold
    A dVBE step after a dVBE cycle had gain 0.957 and one after a VBE cycle 1.000 at slow_cold,
    because the swap mux (pfet_01v8 at mid-rail) and the slice switches were 38 to 133 kOhm there.
