@@ -1,8 +1,6 @@
 Crossing corners and mismatch
 =============================
 
-**Partial run.** Only these runs were made, and every other cell reads "not run": startup at every crossing corner; stability at every crossing corner; comparator at every crossing corner; integrator at every crossing corner; ratio at every crossing corner; conversion under mismatch with 3 samples; comparator under mismatch with 10 samples; integrator under mismatch with 10 samples.
-
 The sign-off corners pair the slow process with the cold end and the low supply, and the fast process with the hot end and the high supply. Two of the crossing corners below keep process and temperature and swap the supply, and two set the resistors and capacitors against the transistors. Each block is simulated with its shortest testbench at these corners, and the whole circuit, the comparator and the integrator are simulated under mismatch at the typical corner.
 
 +------------------+---------+---------+-----------------+-----------+------------+
@@ -19,7 +17,7 @@ The sign-off corners pair the slow process with the cold end and the low supply,
 
 The figures come from ``signoff sim`` on the configuration ``sweeps/crossings.toml``, which CI does not run, and are made with ``make crossings`` and ``make mismatch``. They come from the schematic for every block except pnp_pair and units, which are simulated as extracted layout (capacitance only).
 
-Runs made at commits ``3af08608bd6f``, ``3c23ae54b632``, ``3c23ae54b632-dirty`` (with uncommitted changes).
+Runs made at commits ``3af08608bd6f``, ``3c23ae54b632``, ``3c23ae54b632-dirty``, ``6338412daa3e`` (with uncommitted changes).
 
 A cell that shows MISSED is outside its limit. A testbench that crashed, or printed no value for a figure, shows as such, and so does a run that was not made.
 
@@ -127,7 +125,15 @@ Each cell is the nominal value at that corner. The ratio row is drawn under mism
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
 | ratio      | dvbe                   | 0.052594 to 0.052606 over 10 | 0.032722 to 0.032726 over 10 | 0.032717 to 0.032723 over 10 | 0.052545 to 0.052556 over 10 |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| wakeup     | t_wake_us              | not run                      | not run                      | not run                      | not run                      | at most 20 us    |
+| wakeup     | vpb_final              | 0.48412                      | 0.57671                      | 0.3477                       | 0.72687                      |                  |
++------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
+| wakeup     | t_run                  | 1.2053e-05                   | 1.2058e-05                   | 1.2068e-05                   | 1.2054e-05                   |                  |
++------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
+| wakeup     | t_decide               | 1.3001e-05                   | 1.3001e-05                   | 1.3001e-05                   | 1.3001e-05                   |                  |
++------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
+| wakeup     | t_bias_us              | 2.004                        | 2.0308                       | 1.8952                       | 2.1912                       |                  |
++------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
+| wakeup     | t_wake_us              | 12.001                       | 12.001                       | 12.002                       | 12.001                       | at most 20 us    |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
 
 Mismatch at the typical corner
@@ -202,6 +208,14 @@ Wall and CPU time of each ``signoff sim`` call, one core each, two at a time.
 | ratio at slow_mos_fast_rc      | 0    | 11       | 11      |
 +--------------------------------+------+----------+---------+
 | ratio at fast_mos_slow_rc      | 0    | 11       | 11      |
++--------------------------------+------+----------+---------+
+| wakeup at fast_hot_1v7         | 0    | 1423     | 1425    |
++--------------------------------+------+----------+---------+
+| wakeup at slow_cold_1v9        | 0    | 1502     | 1504    |
++--------------------------------+------+----------+---------+
+| wakeup at slow_mos_fast_rc     | 0    | 1391     | 1393    |
++--------------------------------+------+----------+---------+
+| wakeup at fast_mos_slow_rc     | 0    | 1527     | 1530    |
 +--------------------------------+------+----------+---------+
 | conversion mismatch            | 1    | 1996     | 3989    |
 +--------------------------------+------+----------+---------+
