@@ -1,0 +1,20 @@
+current_design mastif_ctrl
+
+set period 1000.0
+set io_delay [expr {0.2 * $period}]
+
+# clocks
+create_clock -name clk -period $period [get_ports clk]
+
+# gck leaves for the analog phase generator, and p1 comes back from it 42 to 84 ns later. That
+# loop is outside the timer's view, so p1 is a clock of its own at its port and gck, a clock
+# output, has no output delay.
+create_clock -name p1 -period $period [get_ports p1]
+
+# inputs
+set_input_delay $io_delay -clock clk [get_ports en]
+set_input_delay $io_delay -clock p1 [get_ports {bias_ok cmp}]
+
+# outputs
+set_output_delay $io_delay -clock clk [get_ports bias_en]
+set_output_delay $io_delay -clock p1 [get_ports {int_rst bs sel[*] swap vsel[*] count[*] ready}]
