@@ -20,7 +20,7 @@ PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CTRL := $(BUILD)/ctrl/mastif_ctrl.spice $(BUILD)/ctrl/mastif_ctrl_cosim.spice
 
-.PHONY: all deps netlist ctrl layout logic test conversion signoff clean
+.PHONY: all deps netlist ctrl layout logic flow test conversion signoff clean
 all: netlist ctrl layout
 
 netlist: $(NETLISTS)
@@ -69,6 +69,10 @@ $(BUILD)/logic/tb.vvp: rtl/mastif_ctrl.sv tests/logic/tb_mastif_ctrl.sv
 logic: $(BUILD)/logic/tb.vvp
 	@cd $(BUILD)/logic && vvp -n tb.vvp | tee tb.log | grep -v '^VCD'
 	@grep -q '^failures = ' $(BUILD)/logic/tb.log && grep -q '^unknown_outputs = ' $(BUILD)/logic/tb.log
+
+# stock OpenROAD flow of the controller, printing its worst slacks and route violations
+flow:
+	python3 tools/run_flow.py
 
 # Python packages of the model and the tests
 deps:
