@@ -50,6 +50,8 @@ Rows that are not met, and figures not yet measured, stand in signoff/pending.
 | Comparator: decisions from +-1 to +-50 mV after each sign, wrong / slowest | 0 wrong, at most 100 ns | 0, 0.55 ns | 0, 1.11 ns | 0, 0.41 ns | comparator bench, `signoff sim`, schematic |
 | Integrator: after-kind step gains, eps per volt of held output | (aim: within 0.1 %, 0.001/V) | 0.99875 to 1.0003, -0.00041 | 0.99863 to 1.0028, -0.00029 | 0.99883 to 0.99957, -0.00061 | integrator bench, `signoff sim`, extracted core |
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus testbench |
+| Controller layout: worst setup and hold slack, routed, 5 % derate (ss at -40 C and 1.60 V, ff at 100 C and 1.95 V) | at least 0 ns, at least 0 ns | | 297.7 ns, 0.172 ns | 299.3 ns, 0.145 ns | flow bench (stock OpenROAD flow), `signoff sim`, doc/flow.rst |
+| Controller layout: detailed-route DRC violations | 0 | 0 | | | same run |
 | Inaccuracy, resolution, supply sensitivity (model) | 1.5 C, 0.1 C, 0.2 C/V | not built (pending) | | | |
 
 Area of the drawn core: units 4136.5 um2, pnp_pair 295.6 um2 (`signoff run signoff/core.toml`).
@@ -93,8 +95,9 @@ and `signoff run` on every configuration in signoff/.
 | cells/ | leaf cells as xschem schematics: bias, units, pnp_pair, scnet, ota, comparator, phases |
 | spice/ | hand-written upper levels: frontend, modulator, mastif |
 | rtl/ | the conversion controller in SystemVerilog and its synthesis script |
+| flow/ | settings, constraints and timing script of the controller's OpenROAD flow |
 | benches/ | ngspice benches and the whole-circuit conversion script |
 | model/ | the Python model of the modulator and its read-out |
 | tests/ | controller testbench, unit tests of the tools, planted faults |
-| tools/ | netlist converters used by the build |
-| doc/ | datasheet, design review, design failures |
+| tools/ | netlist converters used by the build, and the flow script |
+| doc/ | datasheet, design review, design failures, controller layout flow |
