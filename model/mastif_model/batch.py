@@ -13,7 +13,7 @@ IDEAL_INTEGRATOR = dict(gain_dvbe_after_dvbe=1.0, gain_dvbe_after_vbe=1.0, gain_
 
 
 def check_integrator(integrator, count):
-    """The six integrator figures as arrays of one value per loop. Raises on a missing or odd one."""
+    """The six integrator figures as arrays of one value per loop. Raises on a missing one."""
     if set(integrator) != set(INTEGRATOR_NAMES):
         raise ValueError(f"integrator figures must be exactly {', '.join(INTEGRATOR_NAMES)}")
     figures = {}
@@ -88,7 +88,8 @@ def run_conversions(vbe, dvbe, cycles=CYCLES, integrator=None, weights=None, noi
     gain_vbe = np.stack([figures["gain_vbe_after_dvbe"], figures["gain_vbe_after_vbe"]], axis=1)
     offset = figures["offset"]
     eps = figures["eps"]
-    rise = (offset[:, None, None] + gain_dvbe[:, :, None] * TRANSFER_DVBE * dvbe[:, None, :]).ravel()
+    rise = offset[:, None, None] + gain_dvbe[:, :, None] * TRANSFER_DVBE * dvbe[:, None, :]
+    rise = rise.ravel()
     fall = (gain_vbe[:, :, None] * TRANSFER_VBE * vbe[:, None, :]).ravel()
     rows = np.arange(count) * 2 * DEM_STATES
     weight_rows = np.arange(count) * VBE_UNITS
@@ -137,7 +138,7 @@ def corrected_mu(counts, outputs, vbe, dvbe, cycles=CYCLES):
         raise ValueError("counts and outputs need one value for each loop")
     if vbe.shape != (counts.size, DEM_STATES) or dvbe.shape != vbe.shape:
         raise ValueError("vbe and dvbe need one row of twelve DEM states for each loop")
-    if not (np.all(np.isfinite(outputs)) and np.all(np.isfinite(vbe)) and np.all(np.isfinite(dvbe))):
+    if not all(np.all(np.isfinite(values)) for values in (outputs, vbe, dvbe)):
         raise ValueError("outputs, vbe and dvbe must be finite")
     if np.any(counts < 0) or np.any(counts > cycles):
         raise ValueError(f"counts must lie between 0 and {cycles}")

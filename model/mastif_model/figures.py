@@ -58,7 +58,8 @@ class FrontEndFigures:
         dvbe = np.asarray(dvbe, dtype=float)
         shape = (TRIM_CODES, temperatures.size, DEM_STATES)
         if vbe.shape != shape or dvbe.shape != shape:
-            raise ValueError(f"vbe and dvbe must have the shape {shape} (codes, temperatures, states)")
+            raise ValueError(f"vbe and dvbe must have the shape {shape} "
+                             "(codes, temperatures, states)")
         if not (np.all(np.isfinite(vbe)) and np.all(np.isfinite(dvbe))):
             raise ValueError("vbe and dvbe must be finite")
         if np.any(vbe <= 0) or np.any(dvbe <= 0):
@@ -73,7 +74,8 @@ class FrontEndFigures:
         """vbe and dvbe as (temperatures, 12) arrays, with one trim code or one per temperature."""
         query = query_temperatures(temperature_c, self.temperatures_c)
         codes = np.broadcast_to(np.asarray(trim), query.shape)
-        if not np.issubdtype(codes.dtype, np.integer) or np.any((codes < 0) | (codes >= TRIM_CODES)):
+        whole = np.issubdtype(codes.dtype, np.integer)
+        if not whole or np.any((codes < 0) | (codes >= TRIM_CODES)):
             raise ValueError("trim codes must be whole numbers from 0 to 15")
         picks = np.arange(query.size)
         return self.vbe_spline(query)[codes, picks], self.dvbe_spline(query)[codes, picks]
@@ -139,13 +141,15 @@ def front_end_from_equations(temperatures_c, vbe_30, current_exponent, trim_scal
         raise ValueError("trim_scales needs sixteen positive current scales")
     if units.shape != (6,) or np.any(units <= 0) or not np.all(np.isfinite(units)):
         raise ValueError("units needs six positive unit currents")
-    if not (0.2 < vbe_30 < 1.0 and np.isfinite(current_exponent) and np.isfinite(saturation_mismatch)):
+    if not (0.2 < vbe_30 < 1.0 and np.isfinite(current_exponent)
+            and np.isfinite(saturation_mismatch)):
         raise ValueError("vbe_30, current_exponent and saturation_mismatch are out of range")
 
     kelvin = temperatures + KELVIN
     ratio = kelvin / (KIT_TNOM_C + KELVIN)
     thermal = thermal_voltage(temperatures)
-    nominal = ratio * vbe_30 + eg * (1.0 - ratio) - (xti - current_exponent) * thermal * np.log(ratio)
+    nominal = (ratio * vbe_30 + eg * (1.0 - ratio)
+               - (xti - current_exponent) * thermal * np.log(ratio))
     nominal = nominal[None, :] + thermal[None, :] * np.log(trim_scales)[:, None]
     mismatch = saturation_mismatch * (1.0 + xti_per_is * np.log(ratio))
 
