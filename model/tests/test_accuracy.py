@@ -160,7 +160,7 @@ def test_integrator_error_when_hot_is_not_trimmed_away():
 
 def test_generated_module_holds_the_line():
     from readout_line import module_text
-    text = module_text(Line(639.47381, -296.05079), ["The nominal part is made up."], (0.005, -0.5))
+    text = module_text(Line(639.47381, -296.05079), ["The nominal part is a test case."], (0.005, -0.5))
     constants = {}
     exec(text, constants)
     assert constants["SLOPE_C"] == 639.4738 and constants["OFFSET_C"] == -296.0508
