@@ -44,7 +44,7 @@ def reading(mu, line=FIXED_LINE):
 
 def conversion_mu(front_end, temperatures_c, codes, integrator=None, weights=None, residue=False,
                   noise_rms=0.0, generator=None):
-    """mu of one conversion at each temperature and trim code: N1/4096, or residue-corrected."""
+    """mu of one conversion at each temperature and trim code, as N1/4096 or residue-corrected."""
     temperatures = np.atleast_1d(np.asarray(temperatures_c, dtype=float))
     vbe, dvbe = front_end.at(temperatures, codes)
     figures = None if integrator is None else integrator.at(temperatures)
@@ -55,7 +55,7 @@ def conversion_mu(front_end, temperatures_c, codes, integrator=None, weights=Non
 
 
 def nearest_code(readings, target_c=TRIM_TEMPERATURE_C):
-    """The code whose reading is nearest the target; of two equally near, the lower code."""
+    """The code whose reading is nearest the target, the lower one of two equally near."""
     readings = np.asarray(readings, dtype=float)
     if readings.shape != (TRIM_CODES,) or not np.all(np.isfinite(readings)):
         raise ValueError("readings need one finite value for each of the sixteen codes")

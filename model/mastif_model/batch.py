@@ -34,7 +34,7 @@ def check_integrator(integrator, count):
 
 
 def check_weights(weights, count):
-    """Capacitor weights C_k / mean C as a (loops, 16) array; None means sixteen equal units."""
+    """Capacitor weights C_k / mean C as a (loops, 16) array, or None for sixteen equal units."""
     if weights is None:
         return None
     weights = np.asarray(weights, dtype=float)
@@ -106,7 +106,7 @@ def run_conversions(vbe, dvbe, cycles=CYCLES, integrator=None, weights=None, noi
         if bits:
             record[:, cycle] = bit
 
-        # the pointer has stepped once for each dVBE cycle so far, the VBE unit once for each one
+        # pointer and VBE unit from the cycles of each kind so far
         state = (start_state + cycle - ones) % DEM_STATES
         key = rows + previous * DEM_STATES + state
         down = fall[key]

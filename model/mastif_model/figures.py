@@ -127,7 +127,7 @@ def front_end_from_equations(temperatures_c, vbe_30, current_exponent, trim_scal
     """Front-end figures from the PNP's saturation current law.
 
     A PNP biased at I ~ T^m has
-    VBE(T) = (T/T0) VBE(T0) + EG (1 - T/T0) - (XTI - m) (kT/q) ln(T/T0), with T0 at 30 C, and a
+    VBE(T) = (T/T0) VBE(T0) + EG (1 - T/T0) - (XTI - m) (kT/q) ln(T/T0) with T0 at 30 C. A
     trim code scales the current, which adds (kT/q) ln(scale). units are the six unit currents
     relative to nominal. In DEM state 6 role + pointer, the unit at pointer feeds the small
     emitter (Qa in role 0, Qb in role 1) and the other five the large one.
