@@ -161,6 +161,29 @@ $(SWEEP_DIR)/crossings/%.status: FORCE
 $(SWEEP_DIR)/mismatch/%.status: FORCE
 	$(call sweep_run,signoff sim -j $(MISMATCH_JOBS) $(SWEEPS) $(call bench_of,$*) --corner $(call corner_of,$*) $(if $(MISMATCH_SAMPLES),--samples $(MISMATCH_SAMPLES)) --out $(SWEEP_DIR)/mismatch/$*)
 
+# accuracy over 30 mismatch samples at each corner, kept out of CI because a run takes about three
+# CPU-minutes; the corners run one after another, ACCURACY_JOBS samples at a time
+ACCURACY := sweeps/accuracy.toml
+ACCURACY_CORNERS := typical slow_cold fast_hot
+ACCURACY_JOBS := 4
+ACCURACY_RUNS := $(ACCURACY_CORNERS:%=$(SWEEP_DIR)/accuracy/accuracy.%.status)
+
+.PHONY: accuracy accuracy-runs readout-line
+accuracy: deps all
+	$(MAKE) --no-print-directory accuracy-runs
+	$(call sweep_check,$(ACCURACY_RUNS))
+
+accuracy-runs: $(ACCURACY_RUNS)
+
+$(SWEEP_DIR)/accuracy/%.status: FORCE
+	$(call sweep_run,signoff sim -j $(ACCURACY_JOBS) $(ACCURACY) $(call bench_of,$*) --corner $(call corner_of,$*) --out $(SWEEP_DIR)/accuracy/$*)
+
+# the fixed read-out line, from the nominal part at the typical corner
+NOMINAL_PART := $(SWEEP_DIR)/nominal/spec/accuracy/typical/part.json
+readout-line: deps all
+	signoff sim -j 1 $(ACCURACY) accuracy --corner typical --samples 0 --out $(SWEEP_DIR)/nominal
+	python3 tools/readout_line.py --part $(NOMINAL_PART)
+
 FORCE:
 
 clean:

@@ -52,6 +52,18 @@ def bit_sequence(vbe, dvbe, cycles=CYCLES, seed=SEED):
     return bits
 
 
+def balanced_bits(vbe, dvbe, cycles, seed, least=3, tries=100):
+    """The bit sequence of the first seed from seed on that has every kind of cycle after every
+    kind at least least times, so that the fit can tell the four gains apart."""
+    for attempt in range(tries):
+        bits = bit_sequence(vbe, dvbe, cycles, seed + attempt)
+        previous = np.concatenate(([0], bits[:-1]))
+        if all(np.count_nonzero((bits == bit) & (previous == before)) >= least
+               for bit in (0, 1) for before in (0, 1)):
+            return bits
+    raise ValueError(f"no seed from {seed} to {seed + tries - 1} gives {least} cycles of every kind in {cycles}")
+
+
 def pwl(times_levels):
     points = " ".join(f"{time:.1f}n {level}" for time, level in times_levels)
     return f"pwl({points})"
@@ -91,7 +103,8 @@ def control_waves(bits, vdd):
     return levels, states
 
 
-def integrator_deck(header, netlist, bits, vdd, data_path):
+def integrator_deck(header, netlist, bits, vdd, data_path, temperature_c=None, max_step_ns=None,
+                    trtol=1, capacitors=False):
     waves, _ = control_waves(bits, vdd)
     stop_us = START_US + RESET_CYCLES + len(bits) + 0.1
     vsel = " ".join(f"vsel{index}" for index in range(16))
@@ -102,6 +115,7 @@ def integrator_deck(header, netlist, bits, vdd, data_path):
         f".include {STDCELLS}",
         f".include {ROOT}/spice/frontend.spice",
         f".include {ROOT}/spice/modulator.spice",
+        *([] if temperature_c is None else [f".temp {temperature_c}"]),
         "vsup vdd 0 {vdd}",
         "xfront vdd 0 en trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 sel4 sel5 swap ea eb ibota vcm"
         " bias_ok frontend",
@@ -123,14 +137,23 @@ def integrator_deck(header, netlist, bits, vdd, data_path):
         lines.append(f"v{name} {name}_source 0 {pwl(wave)}")
         lines.append(kit_resistor(name, f"{name}_source", f"{name}_in"))
         lines.append(f"xb{name} {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    step = "" if max_step_ns is None else f" 0 {max_step_ns}n"
     lines += [
         ".save v(gck) v(bs) v(int_rst) v(xmod.outp) v(xmod.outn)",
-        ".options trtol=1",
+        f".options trtol={trtol}",
         ".control",
         "set num_threads=1",
-        f"tran 2n {stop_us:.3f}u",
+        f"tran 2n {stop_us:.3f}u{step}",
         "let diff = v(xmod.outp) - v(xmod.outn)",
         f"wrdata {data_path} v(gck) v(bs) v(int_rst) diff",
+    ]
+    if capacitors:
+        # sampling capacitors of each slice, p and n side, as this sample drew them
+        for unit in range(16):
+            for side, name in (("p", "xc1"), ("n", "xc2")):
+                lines += [f"let cap_{side}{unit} = @c.xmod.xscnet.x{unit}.{name}.c1[capacitance]",
+                          f'echo "cap_{side}{unit} = $&cap_{side}{unit}"']
+    lines += [
         'echo "integrator_done = 1"',
         ".endc",
         ".end",
@@ -138,15 +161,27 @@ def integrator_deck(header, netlist, bits, vdd, data_path):
     return "\n".join(lines) + "\n"
 
 
-def integrator_figures(header, netlist, work, vdd, vbe, dvbe):
-    """Runs the forced-sequence deck and fits the steps. Returns the figures and a summary."""
-    bits = bit_sequence(vbe, dvbe)
-    data = os.path.join(work, "integrator.data")
-    deck = os.path.join(work, "integrator.sp")
+def integrator_figures(header, netlist, work, vdd, vbe, dvbe, cycles=CYCLES, seed=SEED, name="integrator",
+                       temperature_c=None, max_step_ns=None, trtol=1, capacitors=False):
+    """Runs the forced-sequence deck and fits the steps. Returns the figures and a summary.
+
+    With capacitors, each VBE cycle's ideal step is scaled by the weight of its sampling
+    capacitors as the deck prints them, and the summary holds the sixteen weights.
+    """
+    bits = balanced_bits(vbe, dvbe, cycles, seed)
+    data = os.path.join(work, f"{name}.data")
+    deck = os.path.join(work, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(integrator_deck(header, netlist, bits, vdd, data))
-    text = run_ngspice(deck, os.path.join(work, "integrator.log"), timeout_s=1800)
+        handle.write(integrator_deck(header, netlist, bits, vdd, data, temperature_c, max_step_ns, trtol,
+                                     capacitors))
+    text = run_ngspice(deck, os.path.join(work, f"{name}.log"), timeout_s=1800)
     printed_values(text, ["integrator_done"])
+    weights = None
+    if capacitors:
+        names = [f"cap_{side}{unit}" for side in "pn" for unit in range(16)]
+        values = printed_values(text, names)
+        weights = capacitor_weights([values[f"cap_p{unit}"] for unit in range(16)],
+                                    [values[f"cap_n{unit}"] for unit in range(16)])
     time, (gck, bs, int_rst, output) = read_wrdata(data, 4)
     run_bits, outputs, resets = read_cycles(time, gck, bs, int_rst, output, vdd)
     starts = [i for i in range(1, len(resets)) if resets[i - 1] == 1 and resets[i] == 0]
@@ -157,14 +192,30 @@ def integrator_figures(header, netlist, work, vdd, vbe, dvbe):
     if len(window_bits) != len(bits) or not np.array_equal(window_bits, bits):
         raise ValueError("the bits read back from the run are not the bits the bench drove")
     window_outputs = outputs[first - 1:first + len(bits)]
-    states, _ = dem_sequence(bits)
+    states, units = dem_sequence(bits)
     previous = np.concatenate(([0], bits[:-1]))
-    figures, residual = fit_integrator(bits, previous, window_outputs, states, vbe, dvbe)
+    unit_weights = None if weights is None else weights[units]
+    figures, residual = fit_integrator(bits, previous, window_outputs, states, vbe, dvbe, unit_weights)
     summary = dict(residual=residual, held_min=float(window_outputs[:-1].min()),
                    held_max=float(window_outputs[:-1].max()),
                    kinds={f"{('dvbe', 'vbe')[b]}_after_{('dvbe', 'vbe')[p]}": int(np.count_nonzero((bits == b) & (previous == p)))
                           for b in (0, 1) for p in (0, 1)})
+    if weights is not None:
+        summary["weights"] = weights
     return figures, summary
+
+
+def capacitor_weights(positive, negative):
+    """Weight of each slice's VBE step against the mean slice: the two sides' capacitors, each over
+    its side's mean, averaged, since the differential step takes half of each."""
+    positive = np.asarray(positive, dtype=float)
+    negative = np.asarray(negative, dtype=float)
+    if positive.shape != (16,) or negative.shape != (16,):
+        raise ValueError("sixteen capacitors a side are needed")
+    if not (np.all(np.isfinite(positive)) and np.all(np.isfinite(negative))) or np.any(positive <= 0) \
+            or np.any(negative <= 0):
+        raise ValueError("capacitors must be finite and positive")
+    return (positive / positive.mean() + negative / negative.mean()) / 2
 
 
 def print_figures(figures, summary):

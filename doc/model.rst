@@ -75,19 +75,22 @@ Trim and read-out
 -----------------
 
 Every part is read with the same line. A part is trimmed once at 30 C by converting at each of
-the sixteen codes and keeping the code whose reading is nearest 30 C. Its error is then read on a
-0.05 C grid from -40 to 100 C, which lands on the simple fractions of mu where the bitstream is
-periodic, and the peak of the error is what the inaccuracy row takes.
+the sixteen codes and keeping the code whose reading is nearest the line's trim reading. Its error
+is then read on a 0.05 C grid from -40 to 100 C, which lands on the simple fractions of mu where
+the bitstream is periodic, and the peak of the error is what the inaccuracy row takes.
 
 The line is chosen once by ``choose_line`` from the nominal part at code 8. The offset makes that
-part read exactly 30 C at 30 C, and the slope gives the least peak error after trim.
-``tools/readout_line.py`` writes the result to ``fixed_line.py``. Note that the trim holds the error
-at 30 C to zero, and 30 C is the middle of the range, so a change of slope only adds an error
-that is odd about 30 C. The curvature of VBE is mostly even about 30 C, and for the nominal part
-from the kit's PNP law the error after trim therefore stays one-sided. It is 0 C at 30 C and
--0.50 C at both ends (test_nominal_part_bows_one_way_with_equal_ends). Centring it to about
-+-0.25 C would need a trim target that is offset from the true temperature by the nominal part's
-error there.
+part read exactly 30 C at 30 C, and the slope gives the least peak error. Note that a trim to
+exactly 30 C would hold the error at 30 C to zero, and 30 C is the middle of the range, so a
+change of slope only adds an error that is odd about 30 C. The curvature of VBE is mostly even
+about 30 C, so that error stays one-sided. For the nominal part from the kit's PNP law it is 0 C at
+30 C and -0.50 C at both ends (test_nominal_part_bows_one_way_with_equal_ends). The trim therefore
+aims at a reading above 30 C by half of that bow (the trim reading, 30 C less the middle of the
+nominal error curve), which centres the error on zero to within a trim step.
+
+``tools/readout_line.py`` writes slope, offset and trim reading to ``fixed_line.py``. The committed
+line comes from the part.json that the accuracy bench writes for the typical corner without
+mismatch (``make readout-line``).
 
 Noise and resolution
 --------------------

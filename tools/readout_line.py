@@ -48,9 +48,21 @@ def equations_front_end():
     return front_end_from_equations(TEMPERATURES_C, vbe_30, exponent, TRIM_SCALES), vbe_30, exponent
 
 
+def read_part(path):
+    """FrontEndFigures and IntegratorFigures from a part.json of the accuracy bench."""
+    with open(path) as handle:
+        part = json.load(handle)
+    try:
+        front_end = FrontEndFigures(part["temperatures_c"], part["vbe"], part["dvbe"])
+        integrator = IntegratorFigures(**part["integrator"])
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"{path} is not a part of the accuracy bench: {error}") from error
+    return front_end, integrator
+
+
 def module_text(line, sentences, peaks):
-    last = (f"After trim at 30 C this part reads between {peaks[1]:+.3f} and {peaks[0]:+.3f} C off "
-            "from -40 to 100 C (residue-corrected).")
+    last = (f"Trimmed at 30 C to the code whose reading is nearest TRIM_READING_C, this part reads "
+            f"between {peaks[1]:+.3f} and {peaks[0]:+.3f} C off from -40 to 100 C (residue-corrected).")
     notes = " ".join(sentences + [last])
     comment = "\n".join("# " + row for row in textwrap.wrap(notes, 96))
     return f'''"""Fixed read-out line T = A mu + B of every part."""
@@ -60,6 +72,7 @@ def module_text(line, sentences, peaks):
 
 SLOPE_C = {line.slope_c:.4f}
 OFFSET_C = {line.offset_c:.4f}
+TRIM_READING_C = {line.trim_reading_c:.3f}
 '''
 
 
@@ -69,10 +82,18 @@ def main():
                         "FrontEndFigures.save writes them); default: the kit's PNP law")
     parser.add_argument("--integrator", help="integrator figures of the nominal part (JSON with "
                         "temperatures_c and the figures); default: ideal")
+    parser.add_argument("--part", help="front end and integrator of the nominal part (JSON, as "
+                        "benches/accuracy.py writes it to part.json); overrides the two above")
     parser.add_argument("--output", default=OUTPUT)
     arguments = parser.parse_args()
 
-    if arguments.front_end:
+    if arguments.part:
+        front_end, integrator = read_part(arguments.part)
+        name = os.path.basename(arguments.part)
+        sentences = [f"The nominal part's front end and integrator are read from {name}, which "
+                     "the accuracy bench writes (signoff sim sweeps/accuracy.toml accuracy --corner "
+                     "typical --samples 0, schematic with the extracted core)."]
+    elif arguments.front_end:
         front_end = FrontEndFigures.load(arguments.front_end)
         name = os.path.basename(arguments.front_end)
         sentences = [f"The nominal part's front end is read from {name}."]
@@ -81,25 +102,31 @@ def main():
         sentences = [f"The nominal part follows the kit's PNP law (XTI 5, EG 1.125) with VBE = "
                      f"{vbe_30:.5f} V at 30 C and a unit current that goes as T^{exponent:.4f}, "
                      "which matches the ratio bench's mu at -40 and 100 C."]
-    integrator = None
-    if arguments.integrator:
+    if arguments.part:
+        pass
+    elif arguments.integrator:
         with open(arguments.integrator) as handle:
             integrator = IntegratorFigures(**json.load(handle))
         name = os.path.basename(arguments.integrator)
         sentences.append(f"The integrator figures are read from {name}.")
     else:
+        integrator = None
         sentences.append("The integrator is ideal.")
 
     line = choose_line(front_end, integrator)
-    code, _ = trim_search(front_end, integrator, line, residue=True)
+    plain = line._replace(trim_reading_c=TRIM_TEMPERATURE_C)
+    code, _ = trim_search(front_end, integrator, plain, residue=True)
     if code != NOMINAL_CODE:
-        raise RuntimeError(f"the nominal part trims to code {code} at {TRIM_TEMPERATURE_C} C")
+        raise RuntimeError(f"the nominal part reads {TRIM_TEMPERATURE_C} C at code {code}")
+    code, _ = trim_search(front_end, integrator, line, residue=True)
     _, errors = error_curve(front_end, code, integrator, line, residue=True)
     peaks = errors.max(), errors.min()
     with open(arguments.output, "w") as handle:
         handle.write(module_text(line, sentences, peaks))
     print(f"slope_c = {line.slope_c:.4f}")
     print(f"offset_c = {line.offset_c:.4f}")
+    print(f"trim_reading_c = {line.trim_reading_c:.3f}")
+    print(f"nominal_code = {code}")
     print(f"peak_positive_c = {peaks[0]:.4f}")
     print(f"peak_negative_c = {peaks[1]:.4f}")
 

@@ -15,11 +15,14 @@ GRID_STEP_C = 0.05
 
 
 class Line(NamedTuple):
+    """T = A mu + B, and the reading that the trim aims for with the part held at 30 C."""
+
     slope_c: float
     offset_c: float
+    trim_reading_c: float = TRIM_TEMPERATURE_C
 
 
-FIXED_LINE = Line(fixed_line.SLOPE_C, fixed_line.OFFSET_C)
+FIXED_LINE = Line(fixed_line.SLOPE_C, fixed_line.OFFSET_C, fixed_line.TRIM_READING_C)
 
 
 def temperature_grid(step_c=GRID_STEP_C):
@@ -64,12 +67,17 @@ def nearest_code(readings, target_c=TRIM_TEMPERATURE_C):
 
 def trim_search(front_end, integrator=None, line=FIXED_LINE, weights=None,
                 temperature_c=TRIM_TEMPERATURE_C, residue=False):
-    """Trim code of a part held at temperature_c, and the readings of all sixteen codes."""
+    """Trim code of a part held at temperature_c, and the readings of all sixteen codes.
+
+    The code kept is the one whose reading is nearest the line's trim reading.
+    """
     codes = np.arange(TRIM_CODES)
     temperatures = np.full(TRIM_CODES, float(temperature_c))
     readings = reading(conversion_mu(front_end, temperatures, codes, integrator, weights, residue),
                        line)
-    return nearest_code(readings, temperature_c), readings
+    if not np.isfinite(line.trim_reading_c):
+        raise ValueError(f"line {line} needs a finite trim reading")
+    return nearest_code(readings, line.trim_reading_c), readings
 
 
 def error_curve(front_end, code, integrator=None, line=FIXED_LINE, weights=None,
@@ -105,8 +113,10 @@ def accuracy(front_end, integrator=None, line=FIXED_LINE, weights=None, temperat
 def choose_line(front_end, integrator=None, code=NOMINAL_CODE, temperatures_c=None):
     """The fixed line, from a nominal part at its nominal code.
 
-    The offset makes that part read exactly 30 C at 30 C, so the trim search picks the nominal
-    code, and the slope then gives the least peak |error| over the grid. The trim holds the error
+    The offset makes that part read exactly 30 C at 30 C at the nominal code, and the slope then
+    gives the least peak |error| over the grid. The trim reading is 30 C less the middle of that
+    part's error curve, so the trim search moves the nominal part's curvature error to be centred
+    on zero, to within a trim step. The trim holds the error
     at 30 C, the middle of the range, to zero, and a slope only adds a part that is odd about
     30 C. So the peak positive and peak negative errors come out equal only where the curvature
     error is odd about 30 C, and a bow that is even about it ends with its two ends equal. The
@@ -128,4 +138,6 @@ def choose_line(front_end, integrator=None, code=NOMINAL_CODE, temperatures_c=No
                              bounds=(0.8 * chord, 1.2 * chord), method="bounded",
                              options=dict(xatol=1e-9 * chord))
     slope = float(result.x)
-    return Line(slope, TRIM_TEMPERATURE_C - slope * float(mu_trim))
+    errors = slope * rise - span
+    centre = (errors.max() + errors.min()) / 2
+    return Line(slope, TRIM_TEMPERATURE_C - slope * float(mu_trim), TRIM_TEMPERATURE_C - centre)

@@ -121,14 +121,15 @@ def steps_of_run(bits, outputs):
     return steps[bits == 0].mean(), -steps[bits == 1].mean()
 
 
-def fit_integrator(bits, previous_bits, outputs, states, vbe, dvbe):
+def fit_integrator(bits, previous_bits, outputs, states, vbe, dvbe, vbe_weights=None):
     """Gains and eps of the integrator from a run with a known bit sequence.
 
     Each cycle's step is modelled as gain(kind, kind before) x ideal step of its DEM state at the
     operating point, plus eps x held output, and the five terms are fitted by least
     squares. A step that does not depend on the bit cannot be told apart from the gains, since
     every cycle is of one of the four kinds, so the gains take it in. outputs[0] is the output
-    before the first cycle. Returns the figures and the rms residual of the steps (V).
+    before the first cycle. vbe_weights, one a cycle, scale the ideal VBE steps by the weight of
+    the capacitors that took them. Returns the figures and the rms residual of the steps (V).
     """
     bits = np.asarray(bits)
     previous_bits = np.asarray(previous_bits)
@@ -140,13 +141,18 @@ def fit_integrator(bits, previous_bits, outputs, states, vbe, dvbe):
         raise ValueError("bits, previous bits and states need one entry a cycle, outputs one more")
     if not np.all(np.isfinite(outputs)):
         raise ValueError("outputs hold a value that is not finite")
+    if vbe_weights is None:
+        vbe_weights = np.ones(count)
+    vbe_weights = np.asarray(vbe_weights, dtype=float)
+    if vbe_weights.shape != (count,) or not np.all(np.isfinite(vbe_weights)) or np.any(vbe_weights <= 0):
+        raise ValueError("vbe_weights need one finite, positive value a cycle")
     kinds = [(0, 0), (0, 1), (1, 0), (1, 1)]
     columns = []
     for bit, previous in kinds:
         chosen = (bits == bit) & (previous_bits == previous)
         if np.count_nonzero(chosen) < 3:
             raise ValueError(f"fewer than three cycles of kind {bit} after {previous}")
-        ideal = np.where(bit, -TRANSFER_VBE * vbe[states], TRANSFER_DVBE * dvbe[states])
+        ideal = np.where(bit, -TRANSFER_VBE * vbe_weights * vbe[states], TRANSFER_DVBE * dvbe[states])
         columns.append(np.where(chosen, ideal, 0.0))
     held = outputs[:-1]
     if np.ptp(held) < 0.1:

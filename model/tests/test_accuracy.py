@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mastif_model.accuracy import (FIXED_LINE, Line, accuracy, choose_line, error_curve,
+from mastif_model.accuracy import (Line, accuracy, choose_line, error_curve,
                                    nearest_code, peak_error, reading, temperature_grid, trim_search)
 from mastif_model.figures import (FrontEndFigures, IntegratorFigures, front_end_from_equations,
                                   thermal_voltage)
@@ -10,6 +10,8 @@ from readout_line import TRIM_SCALES as SCALES
 from readout_line import equations_front_end
 
 NOMINAL, VBE_30, EXPONENT = equations_front_end()
+# the equations' nominal part's own line, trimmed to read 30 C at 30 C
+LINE = choose_line(NOMINAL)._replace(trim_reading_c=30.0)
 
 
 def nominal(vbe_30=VBE_30):
@@ -47,8 +49,8 @@ def test_reading_known_answer_and_garbled_mu():
 
 
 def test_fixed_line_reads_the_ratio_bench_points():
-    assert reading(0.39962) == pytest.approx(-40.5, abs=0.1)
-    assert reading(0.61855) == pytest.approx(99.5, abs=0.1)
+    assert reading(0.39962, LINE) == pytest.approx(-40.5, abs=0.1)
+    assert reading(0.61855, LINE) == pytest.approx(99.5, abs=0.1)
 
 
 @pytest.mark.parametrize("nearest", [3, 12])
@@ -80,14 +82,20 @@ def test_peak_error_of_garbage_fails(errors):
         peak_error(errors)
 
 
-def test_line_of_the_nominal_part_is_the_committed_one():
+def test_line_of_the_nominal_part_centres_its_bow():
     line = choose_line(NOMINAL)
-    assert line.slope_c == pytest.approx(FIXED_LINE.slope_c, abs=1e-3)
-    assert line.offset_c == pytest.approx(FIXED_LINE.offset_c, abs=1e-3)
+    # the part bows down to -0.50 C at both ends, so the trim aims 0.25 C high
+    assert line.trim_reading_c == pytest.approx(30.25, abs=0.01)
+    result = accuracy(NOMINAL, line=line, residue=True)
+    errors = result["errors_c"]
+    # within a trim step (0.2 C) of centred
+    assert abs(errors.max() + errors.min()) < 0.2
+    assert errors.max() > 0.1 and errors.min() < -0.1
+    assert abs(result["peak_c"]) < 0.4
 
 
 def test_nominal_part_bows_one_way_with_equal_ends():
-    result = accuracy(NOMINAL, residue=True)
+    result = accuracy(NOMINAL, line=LINE, residue=True)
     errors = result["errors_c"]
     assert result["code"] == 8
     # the committed line is rounded to 1e-4 C
@@ -117,7 +125,7 @@ def test_line_of_an_odd_cubic_bend_equioscillates():
 @pytest.mark.parametrize("shift_mv, code", [(1.8, 6), (-1.8, 10)])
 def test_trim_moves_the_code_against_a_vbe_shift(shift_mv, code):
     # a code moves VBE by (kT/q) ln 1.035, 0.90 mV at 30 C
-    found, readings = trim_search(nominal(VBE_30 + shift_mv * 1e-3), residue=True)
+    found, readings = trim_search(nominal(VBE_30 + shift_mv * 1e-3), line=LINE, residue=True)
     assert found == code
     assert readings[code] == pytest.approx(30.0, abs=0.05)
     # more current, more VBE, a colder reading
@@ -125,19 +133,19 @@ def test_trim_moves_the_code_against_a_vbe_shift(shift_mv, code):
 
 
 def test_trimmed_part_reads_like_the_nominal_one():
-    shifted = accuracy(nominal(VBE_30 + 2 * thermal_voltage(30.0) * np.log(1.035)), residue=True)
-    plain = accuracy(NOMINAL, residue=True)
+    shifted = accuracy(nominal(VBE_30 + 2 * thermal_voltage(30.0) * np.log(1.035)), line=LINE, residue=True)
+    plain = accuracy(NOMINAL, line=LINE, residue=True)
     assert shifted["code"] == 6
     assert np.max(np.abs(shifted["errors_c"] - plain["errors_c"])) < 1e-3
 
 
 def test_count_quantizes_within_one_lsb_set_by_mu():
     # the output stays within (-VBE/4, 4 dVBE], so N1/N - mu lies within [-mu, 1 - mu) LSB
-    temperatures, counted = error_curve(NOMINAL, 8)
-    _, corrected = error_curve(NOMINAL, 8, residue=True)
+    temperatures, counted = error_curve(NOMINAL, 8, line=LINE)
+    _, corrected = error_curve(NOMINAL, 8, line=LINE, residue=True)
     assert temperatures.size == 2801
-    lsb = FIXED_LINE.slope_c / 4096
-    mu = (corrected + temperatures - FIXED_LINE.offset_c) / FIXED_LINE.slope_c
+    lsb = LINE.slope_c / 4096
+    mu = (corrected + temperatures - LINE.offset_c) / LINE.slope_c
     quantization = (counted - corrected) / lsb
     assert np.all(quantization >= -mu - 1e-9) and np.all(quantization < 1 - mu + 1e-9)
     assert quantization[:100].max() > 0.55 and quantization[-100:].min() < -0.55
@@ -150,9 +158,9 @@ def test_integrator_error_when_hot_is_not_trimmed_away():
     hot = IntegratorFigures(gain_vbe_after_dvbe=[1.0, 1.0, gain],
                             gain_vbe_after_vbe=[1.0, 1.0, gain])
     everywhere = IntegratorFigures(gain_vbe_after_dvbe=gain, gain_vbe_after_vbe=gain)
-    plain = accuracy(NOMINAL, residue=True)["errors_c"]
-    hot_errors = accuracy(NOMINAL, hot, residue=True)["errors_c"] - plain
-    everywhere_errors = accuracy(NOMINAL, everywhere, residue=True)["errors_c"] - plain
+    plain = accuracy(NOMINAL, line=LINE, residue=True)["errors_c"]
+    hot_errors = accuracy(NOMINAL, hot, line=LINE, residue=True)["errors_c"] - plain
+    everywhere_errors = accuracy(NOMINAL, everywhere, line=LINE, residue=True)["errors_c"] - plain
     assert hot_errors[-1] == pytest.approx(-0.9, abs=0.15)
     assert abs(hot_errors[0]) < 0.05
     assert abs(everywhere_errors[-1]) < 0.6 * abs(hot_errors[-1])
@@ -160,8 +168,20 @@ def test_integrator_error_when_hot_is_not_trimmed_away():
 
 def test_generated_module_holds_the_line():
     from readout_line import module_text
-    text = module_text(Line(639.47381, -296.05079), ["The nominal part is a test case."], (0.005, -0.5))
+    text = module_text(Line(639.47381, -296.05079, 30.2514), ["The nominal part is a test case."], (0.005, -0.5))
     constants = {}
     exec(text, constants)
     assert constants["SLOPE_C"] == 639.4738 and constants["OFFSET_C"] == -296.0508
+    assert constants["TRIM_READING_C"] == 30.251
     assert "Generated by tools/readout_line.py" in text
+
+
+@pytest.mark.parametrize("aim_c", [30.9, 29.1])
+def test_trim_aims_at_the_lines_trim_reading(aim_c):
+    # one code moves the reading by about 0.2 C, more current reading colder
+    found, readings = trim_search(NOMINAL, line=LINE._replace(trim_reading_c=aim_c), residue=True)
+    assert readings[8] == pytest.approx(30.0, abs=0.01)
+    assert abs(readings[found] - aim_c) <= 0.15
+    assert (found < 8) == (aim_c > 30) and found != 8
+    with pytest.raises(ValueError):
+        trim_search(NOMINAL, line=LINE._replace(trim_reading_c=np.nan), residue=True)

@@ -1,12 +1,14 @@
 import numpy as np
 import pytest
 
-from mastif_model.accuracy import FIXED_LINE, accuracy, nearest_code, reading
+from mastif_model.accuracy import FIXED_LINE, accuracy, choose_line, nearest_code, reading
 from mastif_model.batch import corrected_mu, run_conversions
 from mastif_model.figures import FrontEndFigures, front_end_from_equations, thermal_voltage
 from readout_line import TEMPERATURES_C, TRIM_SCALES, equations_front_end
 
 NOMINAL, VBE_30, EXPONENT = equations_front_end()
+# the equations' nominal part's own line, trimmed to read 30 C at 30 C
+LINE = choose_line(NOMINAL)._replace(trim_reading_c=30.0)
 THERMAL = thermal_voltage(30.0)
 SAMPLES = 30
 # around each fraction, wider than the band in which a locked pointer holds the bitstream
@@ -84,8 +86,8 @@ def charge_balance_errors(front_end, temperatures):
         vbe, dvbe = vbe.mean(axis=1), dvbe.mean(axis=1)
         return 16 * dvbe / (vbe + 16 * dvbe)
 
-    code = nearest_code(reading(mu(np.full(16, 30.0), np.arange(16))))
-    return reading(mu(temperatures, code)) - temperatures
+    code = nearest_code(reading(mu(np.full(16, 30.0), np.arange(16)), LINE))
+    return reading(mu(temperatures, code), LINE) - temperatures
 
 
 def test_finding_2_role_swap_cancels_pnp_mismatch_that_is_not_ptat():
@@ -94,9 +96,9 @@ def test_finding_2_role_swap_cancels_pnp_mismatch_that_is_not_ptat():
     mismatched = front_end_from_equations(TEMPERATURES_C, VBE_30, EXPONENT, TRIM_SCALES,
                                           saturation_mismatch=0.005)
     single_role = without_swap(mismatched)
-    nominal = accuracy(NOMINAL, temperatures_c=temperatures, residue=True)
-    swapped = accuracy(mismatched, temperatures_c=temperatures, residue=True)
-    single = accuracy(single_role, temperatures_c=temperatures, residue=True)
+    nominal = accuracy(NOMINAL, line=LINE, temperatures_c=temperatures, residue=True)
+    swapped = accuracy(mismatched, line=LINE, temperatures_c=temperatures, residue=True)
+    single = accuracy(single_role, line=LINE, temperatures_c=temperatures, residue=True)
     assert swapped["code"] == nominal["code"] == 8
     assert single["code"] == 10
 
