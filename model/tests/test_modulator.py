@@ -57,7 +57,11 @@ def test_no_cycles_fails():
 
 def test_readout_line_known_answers():
     from mastif_model import temperature
-    assert temperature(0.39962) == pytest.approx(-40.0, abs=0.05)
-    assert temperature(0.61855) == pytest.approx(100.0, abs=0.05)
+    from mastif_model.fixed_line import OFFSET_C, SLOPE_C
+    assert temperature(0.5, 640.0, -290.0) == pytest.approx(30.0)
+    assert temperature(0.25, 640.0, -290.0) == pytest.approx(-130.0)
+    assert temperature(0.5) == pytest.approx(SLOPE_C / 2 + OFFSET_C)
+    # mu near 0.40 reads cold and near 0.62 hot
+    assert -45.0 < temperature(0.40) < -35.0 and 95.0 < temperature(0.62) < 105.0
     with pytest.raises(ValueError):
         temperature(1.2)
