@@ -1,0 +1,3 @@
+* a subcircuit left open
+.subckt pair a b
+XR1 a b 0 sky130_fd_pr__res_high_po W=1 L=2
