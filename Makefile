@@ -184,6 +184,21 @@ readout-line: deps all
 	signoff sim -j 1 $(ACCURACY) accuracy --corner typical --samples 0 --out $(SWEEP_DIR)/nominal
 	python3 tools/readout_line.py --part $(NOMINAL_PART)
 
+# power and wakeup at typical with the step bound of CI and one ten times smaller
+REFINE := sweeps/refine.toml
+REFINE_RUNS := $(foreach bench,power wakeup,$(foreach step,5n 0.5n,$(SWEEP_DIR)/refine/$(bench).$(step).status))
+
+.PHONY: refine refine-runs
+refine: deps all
+	$(MAKE) -j 4 --no-print-directory refine-runs
+	@grep -h -E '^(power|wakeup) typical' $(REFINE_RUNS:.status=.log)
+	$(call sweep_check,$(REFINE_RUNS))
+
+refine-runs: $(REFINE_RUNS)
+
+$(SWEEP_DIR)/refine/%.status: FORCE
+	$(call sweep_run,signoff sim -j 1 $(REFINE) $(firstword $(subst ., ,$*)) --corner typical --at tmax=$(patsubst $(firstword $(subst ., ,$*)).%,%,$*) --out $(SWEEP_DIR)/refine/$*)
+
 FORCE:
 
 clean:

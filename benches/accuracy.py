@@ -32,8 +32,12 @@ INTEGRATOR_STEP_NS = 10
 INTEGRATOR_TRTOL = 7
 
 
-def sweep_deck(header, netlist, vdd):
-    """The front end at its operating point in every trim code and DEM state, swept over temperature."""
+def sweep_deck(header, netlist, vdd, output):
+    """The front end at its operating point in every trim code and DEM state, swept over temperature.
+
+    The figures go to a file of their own, because ngspice's notes on stderr can land in the middle
+    of a line of its stdout.
+    """
     lines = [
         "* Mastif front end over temperature, trim code and DEM state",
         f".include {header}",
@@ -65,8 +69,8 @@ def sweep_deck(header, netlist, vdd):
                 f"dc temp {SWEEP_C[0]} {SWEEP_C[1]} {SWEEP_C[2]}",
                 f"let vbe = v({small})",
                 f"let dvbe = v({large}) - v({small})",
-                f'echo "sweep {code} {state} vbe $&vbe"',
-                f'echo "sweep {code} {state} dvbe $&dvbe"',
+                f'echo "sweep {code} {state} vbe $&vbe" >> {output}',
+                f'echo "sweep {code} {state} dvbe $&dvbe" >> {output}',
             ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -75,7 +79,6 @@ def sweep_deck(header, netlist, vdd):
 def read_sweep(text):
     """vbe and dvbe, each (codes, temperatures, states), from the sweep deck's printout."""
     values = {}
-    # ngspice's notes on stderr can land on the same line, after the closing quote
     for quoted in re.findall(r'"(sweep\b[^"\n]*)"', text):
         line = quoted
         words = quoted.split()
@@ -101,10 +104,14 @@ def read_sweep(text):
 
 def front_end_sweep(header, netlist, work, vdd):
     deck = os.path.join(work, "sweep.sp")
+    output = os.path.join(work, "sweep.txt")
+    if os.path.exists(output):
+        os.remove(output)
     with open(deck, "w") as handle:
-        handle.write(sweep_deck(header, netlist, vdd))
-    text = run_ngspice(deck, os.path.join(work, "sweep.log"), timeout_s=600)
-    vbe, dvbe = read_sweep(text)
+        handle.write(sweep_deck(header, netlist, vdd, output))
+    run_ngspice(deck, os.path.join(work, "sweep.log"), timeout_s=600)
+    with open(output) as handle:
+        vbe, dvbe = read_sweep(handle.read())
     return FrontEndFigures(TEMPERATURES_C, vbe, dvbe)
 
 

@@ -178,9 +178,13 @@ Time steps too long for the comparator and the phase edges
    it took 42 CPU-minutes against about 16. The 2 ns figures come from `signoff sim`, the 0.2 ns
    ones from benches/conversion.py run by hand on the same corner header and netlist (extracted
    core, schematic elsewhere). The power and wakeup benches at a 0.5 ns bound in place of 5 ns
-   did not finish within signoff's 30 minutes at typical, so their refinement is not shown yet
-   (signoff/pending); at 5 ns with the breakpoints they give 36.90 uA (28 CPU-minutes) and
-   12.0 us at all three corners (22 CPU-minutes each).
+   take longer than signoff's 30-minute bench limit, so `make refine` runs both bounds through
+   sweeps/refine.toml, which only raises that limit. From the four `signoff sim` commands that
+   target runs, at typical the power bench gives 36.8971 uA
+   against 36.8986 uA (a move of 0.0015 uA, against a tenth of the 33.1 uA margin) and the wakeup
+   bench 12.0012 us at both bounds, with t_bias 2.0367 against 2.0368 us (schematic with the
+   extracted core). On a machine shared with other runs the 0.5 ns runs took 72 and 74 minutes
+   against 39 and 46 at 5 ns.
 
 Slow buses at slow_cold
    A dVBE step after a dVBE cycle had gain 0.957 and one after a VBE cycle 1.000 at slow_cold,
