@@ -26,8 +26,10 @@ Review of the plan
        mu is near 1/2 (bitstream 0101), so 1 % unit mismatch leaves 1 to 1.4 C at mean + 3 sigma.
      - The pointer steps only after a cycle that integrated dVBE.
      - Controller testbench (logic row) checks the rule every cycle; the planted fault
-       dem_every_cycle must fail it. The accuracy model with unit mismatch near mu = 1/2, 1/3 and
-       2/3 is not built yet.
+       dem_every_cycle must fail it. The model's test of this finding
+       (model/tests/test_review_findings.py) runs 30 samples of 1 % unit mismatch near mu = 1/2,
+       1/3 and 2/3: 0.011 to 0.027 C with the rule, 0.94 C near 1/2 with a pointer that steps
+       every cycle.
    * - 2
      - PNP mismatch is not PTAT
      - high
@@ -35,8 +37,9 @@ Review of the plan
        1 + 5 ln(T/303 K) and leaves +0.63 C at -40 C after an ideal trim.
      - The PNPs swap roles after each round of six pointer steps, and scnet swaps the emitters it
        samples in step.
-     - Ratio bench over the twelve states (schematic, 10 samples). The accuracy model with PNP
-       mismatch is not built yet.
+     - Ratio bench over the twelve states (10 samples a corner, extracted core). The model's
+       test of this finding: 0.5 % Is mismatch moves the error after trim by under 0.01 C with
+       the swap and by -0.43 C at -40 C and +0.35 C at 100 C without it.
    * - 3
      - Supply ramp with en high leaves the controller unreset
      - high
@@ -74,7 +77,10 @@ Review of the plan
      - One conversion carries +-0.08 C of quantization; a sigma from 20 samples is uncertain by
        about 16 %.
      - Quantization is a budget line; the inaccuracy rows take 30 samples.
-     - Not covered yet: the accuracy and resolution model runs are pending.
+     - The model's test of this finding: the peak quantization error of one conversion is
+       0.52 LSB (0.08 C). The resolution bench prints quantization_rms_c (0.045 C) at every
+       corner. The accuracy run (make accuracy, 30 samples a corner) runs outside CI and its row
+       is pending, so the 3 sigma over 30 samples is not judged in CI.
 
 Cases found while building the first cut
 ----------------------------------------
@@ -98,7 +104,8 @@ Cases found while building the first cut
      - Seventeen units a side. The ones counter's low four bits choose which of sixteen samples
        VBE, the other sixteen sample dVBE, so the ratio error averages over 16 VBE cycles.
      - Controller testbench checks that the VBE unit steps after each VBE cycle and only then.
-       The accuracy model with capacitor mismatch is not built yet.
+       The accuracy run reads this sample's sixteen capacitor pairs and runs the model with the
+       VBE unit's weight in every VBE cycle (make accuracy, outside CI).
    * - 9
      - Integrator errors taken at one temperature
      - medium
@@ -108,7 +115,10 @@ Cases found while building the first cut
      - The accuracy run must measure the integrator's steps and offset for both capacitor
        groups, driven by the real front end, at -40, 30 and 100 C in each corner, and interpolate
        them.
-     - Not built yet (accuracy rows pending).
+     - The accuracy run fits the integrator's four gains and eps at -40, 30 and 100 C from
+       16-cycle transients of the real front end and integrator, and the model interpolates them
+       linearly (make accuracy, outside CI). The model's test
+       test_integrator_error_when_hot_is_not_trimmed_away holds the 0.9 C case.
    * - 10
      - Controller outputs moving in the tail of p2
      - high
