@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from accuracy import front_end_sweep  # noqa: E402
+from mastif_model.accuracy import accuracy  # noqa: E402
 from mastif_model.noise import resolution  # noqa: E402
 from noise import noise_figures  # noqa: E402
 
@@ -36,6 +37,11 @@ def main():
     print(f"quantization_rms_c = {quiet['worst_c']:.4f}")
     print(f"worst_temperature_c = {noisy['worst_temperature_c']:.0f}")
     print(f"rms_c = {noisy['worst_c']:.4f}")
+
+    # this corner's front end alone, with an ideal integrator, trimmed and read as every part is
+    alone = accuracy(front_end)
+    print(f"frontend_trim_code = {alone['code']}")
+    print(f"frontend_error_c = {abs(alone['peak_c']):.4f}")
 
 
 if __name__ == "__main__":
