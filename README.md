@@ -52,7 +52,10 @@ Rows that are not met, and figures not yet measured, stand in signoff/pending.
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus testbench |
 | Controller layout: worst setup and hold slack, routed, 5 % derate (ss at -40 C and 1.60 V, ff at 100 C and 1.95 V) | at least 0 ns, at least 0 ns | | 297.7 ns, 0.172 ns | 299.3 ns, 0.145 ns | flow bench (stock OpenROAD flow), `signoff sim`, doc/flow.rst |
 | Controller layout: detailed-route DRC violations | 0 | 0 | | | same run |
-| Inaccuracy, resolution, supply sensitivity (model) | 1.5 C, 0.1 C, 0.2 C/V | not built (pending) | | | |
+| Resolution: rms of one 4096-cycle conversion, quantization and .noise estimate | at most 0.1 C | 0.0525 C | 0.0504 C | 0.0548 C | resolution bench, `signoff sim`, model with .noise of the schematic and extracted core |
+| Front end alone after trim at 30 C, ideal integrator, -40 to 100 C | at most 1.5 C | 0.37 C | 0.34 C | 0.46 C | same runs, model |
+| Inaccuracy after trim at 30 C, 30 mismatch samples, mean + 3 sigma | at most 1.5 C | see doc/accuracy.rst | | | accuracy bench, `make accuracy` (outside CI, pending), model fed by the schematic and extracted core |
+| Supply sensitivity (stretch) | at most 0.2 C/V | not built (pending) | | | |
 
 Area of the drawn core: units 4136.5 um2, pnp_pair 295.6 um2 (`signoff run signoff/core.toml`).
 The crossing corners (supply against process, passives against transistors) and the mismatch
@@ -60,7 +63,8 @@ runs of the whole circuit, the comparator and the integrator are in doc/crossing
 misses.
 
 The typical conversion reads mu = 0.50359 (64 ones in 128 cycles, residue-corrected) against
-0.50355 from the model, which the read-out line turns into 26.5 C at 27 C. The model's bits equal
+0.50355 from the model. The fixed read-out line (model/mastif_model/fixed_line.py) turns it into
+27.0 C at 27 C, at code 8 before trim. The model's bits equal
 the circuit's in all 128 cycles at each corner, and the DEM pointer follows its rule in every
 cycle (dem_violations = 0).
 
@@ -78,6 +82,16 @@ Two commands on a fresh clone, from its root:
 Both need the kit under `$PDK_ROOT` (default /opt/pdk), ngspice with the Icarus co-simulation
 library, xschem, Yosys, Icarus Verilog and Python 3 with the packages in requirements.txt, which
 the make targets install.
+
+Longer runs stay out of CI, and each writes its results and failures under build/sweeps:
+
+| Command | What it runs | Recorded in |
+|---|---|---|
+| `make accuracy` | the accuracy bench at 30 mismatch samples a corner, about 3 CPU-minutes a run | doc/accuracy.rst |
+| `make crossings`, `make mismatch` | block benches at four crossing corners, mismatch runs at typical | doc/crossings.rst |
+| `make refine` | power and wakeup at typical with a ten times smaller step bound | doc/failures.rst |
+| `make readout-line` | the nominal part at typical, then the fixed read-out line from it | model/mastif_model/fixed_line.py |
+| `make flow` | the controller through the stock OpenROAD flow (CI runs it as the flow bench) | doc/flow.rst |
 
 ## Sign-off
 
@@ -100,4 +114,5 @@ and `signoff run` on every configuration in signoff/.
 | model/ | the Python model of the modulator and its read-out |
 | tests/ | controller testbench, unit tests of the tools, planted faults |
 | tools/ | netlist converters used by the build, and the flow script |
-| doc/ | datasheet, design review, design failures, controller layout flow |
+| sweeps/ | configurations of the runs kept out of CI, which add corners, a bench or a longer time limit |
+| doc/ | datasheet, design review, design failures, controller layout flow, model, noise, accuracy and crossing runs |
