@@ -14,9 +14,11 @@
 .include $ROOT/benches/mastif_tb.spice
 
 
-.save v(vdd) v(xdut.xfe.vpb) v(xdut.gck) v(xdut.int_rst) v(xdut.bias_ok)
+.save v(vdd) v(en) v(xdut.xfe.vpb) v(xdut.gck) v(xdut.int_rst) v(xdut.bias_ok)
 .control
 tran 1n 22u 0 $&tmax_step
+* waveforms for the datasheet's wake-up plot (tools/plot_wakeup.py)
+wrdata wakeup.data v(en) v(xdut.xfe.vpb) v(xdut.bias_ok) v(xdut.int_rst) v(xdut.gck)
 * 1 % of a weak-inversion unit current is 0.34 mV on vpb (n = 1.3)
 meas tran vpb_final find v(xdut.xfe.vpb) at=21u
 let vpb_error = abs(v(xdut.xfe.vpb) - vpb_final)

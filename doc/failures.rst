@@ -244,6 +244,20 @@ Integrator step error under mismatch (open, first attempt)
    the error is modelled, not hidden; it comes from the mismatch of the two halves' switches and
    capacitors, and has not been traced to one device yet.
 
+Accuracy sweep lines cut by ngspice's notes
+   The accuracy bench first read the front-end sweep from ngspice's log, where each line of
+   figures was echoed on stdout. At fast_hot and under mismatch ngspice's gmin-stepping notes on
+   stderr landed inside those lines, and 10 of the first 30 typical samples stopped with "sweep
+   printed no vbe". The deck now echoes the figures to a file of its own (sweep.txt), and the
+   reader still fails on any line it cannot read.
+
+Trim that held the curvature error to one side
+   With the trim aimed at exactly 30 C the nominal part's error after trim ran from 0 to -0.5 C,
+   because the curvature of VBE is even about 30 C and a slope only tilts the curve about the
+   trim point. The fixed line now carries a trim reading 0.18 C above 30 C, half the nominal bow,
+   and the nominal part at typical reads between -0.23 and +0.28 C off (tools/readout_line.py
+   with the nominal part of the accuracy bench, residue-corrected).
+
 Layout
 ------
 
