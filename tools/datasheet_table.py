@@ -2,13 +2,14 @@
 """Writes the datasheet's table of specification rows from the values.csv of signoff runs."""
 
 import argparse
+import csv
 import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from sweep_table import grid, limit_text, margin, number, read_rows, read_values, worst  # noqa: E402
+from sweep_table import VALUES_HEADER, grid, limit_text, margin, number, read_rows, worst  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 HEADER = ["Row", "Limit", "typical", "slow_cold", "fast_hot", "Margin", "Source", "Run"]
@@ -25,21 +26,36 @@ DEFAULT_SOURCE = "schematic with the extracted core"
 
 
 def statistic(values, row):
-    """The figure of one corner: mean + 3 sigma (or mean - 3 sigma against a lower bound) for a
-    row judged at 3 sigma over its samples, otherwise the worst value."""
+    """The figure of one corner: the value nearest a bound. For a row judged at 3 sigma, signoff
+    writes mean - 3 sigma and mean + 3 sigma over the samples, so this is the one that counts."""
     if not values:
         raise ValueError(f"row {row['name']}: no values")
-    if row.get("statistic") == "3sigma":
-        if len(values) < 2:
-            raise ValueError(f"row {row['name']}: a 3 sigma figure needs two samples or more")
-        mean = sum(values) / len(values)
-        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-        return mean - 3 * sigma if "min" in row and "max" not in row else mean + 3 * sigma
     return worst(values, row)
 
 
+def read_values(path):
+    """Rows of a signoff values.csv as (row, where, value), with its quoting."""
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise ValueError(f"{path}:1: expected the header {','.join(VALUES_HEADER)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(VALUES_HEADER):
+            raise ValueError(f"{path}:{number}: expected {len(VALUES_HEADER)} fields: {fields!r}")
+        row, where, value = fields[:3]
+        try:
+            value = float(value)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: value is not a number: {fields!r}") from None
+        if not row or not where or not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: empty row, empty place or non-finite value")
+        rows.append((row, where, value))
+    return rows
+
+
 def corner_of(where):
-    corner = where.split()[0]
+    corner = where.replace(",", " ").split()[0]
     if corner not in CORNERS:
         raise ValueError(f"place {where!r} is not at a corner of the table")
     return corner
@@ -50,7 +66,7 @@ def collect(runs, rows):
     A row given by two runs is an error, since the table must name one run for it."""
     values, named = {}, {}
     for run, path in runs:
-        for row, where, value, _unit, _netlist in read_values(path):
+        for row, where, value in read_values(path):
             if row not in rows:
                 raise ValueError(f"{path}: row {row!r} is not in the configuration")
             if named.setdefault(row, run) != run:

@@ -32,14 +32,12 @@ def test_worst_is_picked_in_either_order(values, expected):
     assert statistic(values, ROWS["power"]) == expected
 
 
-def test_three_sigma_over_the_samples():
+def test_three_sigma_row_takes_signoffs_upper_figure():
     lines = lines_of(("CI run", "ci.csv"), ("make accuracy", "accuracy.csv"))
-    # mean 0.5, sample sigma sqrt(0.02 / 3)
-    assert float(lines["inaccuracy"][2]) == pytest.approx(0.5 + 3 * (0.02 / 3) ** 0.5, rel=1e-4)
+    assert float(lines["inaccuracy"][2]) == pytest.approx(1.2574)
+    assert float(lines["inaccuracy"][5]) == pytest.approx(1.5 - 1.2574)
     assert lines["inaccuracy"][7] == "make accuracy"
     assert lines["inaccuracy"][6].startswith("model")
-    with pytest.raises(ValueError):
-        statistic([0.5], ROWS["inaccuracy"])
 
 
 def test_rows_without_values_say_so():
@@ -49,7 +47,8 @@ def test_rows_without_values_say_so():
     assert lines["inaccuracy"][2:5] == ["", "", ""]
 
 
-@pytest.mark.parametrize("file", ["garbled.csv", "unknown_row.csv", "unknown_corner.csv", "missing.csv"])
+@pytest.mark.parametrize("file", ["garbled.csv", "unknown_row.csv", "unknown_corner.csv", "missing.csv",
+                                  "bad_quote.csv"])
 def test_garbled_or_missing_input_fails(file):
     with pytest.raises((ValueError, OSError)):
         lines_of(("CI run", file))
