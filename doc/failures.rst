@@ -244,6 +244,15 @@ Integrator step error under mismatch (open, first attempt)
    the error is modelled, not hidden; it comes from the mismatch of the two halves' switches and
    capacitors, and has not been traced to one device yet.
 
+   Second attempt, a search for the device. In typical sample 1 of the accuracy run (eps +0.0038
+   at 30 C, 16-cycle fit) we lengthened the low-Vt NMOS of the p2e switches from 0.15 to 0.5 um,
+   then those of the p1e switches, to cut their off-state leakage while the held output sits
+   across them in p1. eps stayed at +0.00384 and +0.00385, so neither switch's leakage is the
+   cause. Changing their model to standard Vt gave -0.00013 and -0.00019, but that changes the
+   kit's mismatch draws of every later device, so it is a different sample and proves nothing.
+   The accuracy run shows what the spread costs: at typical the samples with the largest |eps|
+   have the largest errors after trim (doc/accuracy.rst).
+
 Accuracy sweep lines cut by ngspice's notes
    The accuracy bench first read the front-end sweep from ngspice's log, where each line of
    figures was echoed on stdout. At fast_hot and under mismatch ngspice's gmin-stepping notes on

@@ -4,6 +4,7 @@
 import argparse
 import glob
 import os
+import textwrap
 
 import matplotlib
 import numpy as np
@@ -48,7 +49,7 @@ def main():
         axis.set_xlabel("temperature (C)")
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("error after trim at 30 C (C)")
-    figure.suptitle(arguments.title, fontsize=9)
+    figure.suptitle(textwrap.fill(arguments.title, 45 * len(arguments.runs)), fontsize=8)
     figure.tight_layout()
     figure.savefig(arguments.output, dpi=90)
 

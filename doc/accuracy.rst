@@ -1,0 +1,63 @@
+Accuracy over mismatch
+======================
+
+The inaccuracy row asks for the peak error from -40 to 100 C of a part trimmed once at 30 C, at
+mean + 3 sigma over 30 mismatch samples at each corner. We get it from the accuracy bench
+(benches/accuracy.py), which simulates each sample's own blocks on transistors and hands their
+figures to the model (doc/model.rst), which runs the conversions cycle by cycle.
+
+How one sample is run
+---------------------
+
+1. The front end (bias, units and pnp_pair, the core as extracted) is solved at its operating
+   point in every trim code and every one of the twelve DEM states, swept over -40, -5, 30, 65
+   and 100 C with ngspice's DC temperature sweep (192 sweeps, about 20 s).
+2. The integrator is driven by that front end through 16 cycles of a fixed bit sequence, with
+   the DEM pointer and the VBE unit rotating as the controller turns them, at -40, 30 and 100 C.
+   Its four after-kind gains and eps are fitted at each temperature, normalised to the operating
+   point of the same DEM states, and the model interpolates them linearly in temperature. These
+   runs use trtol = 7 and 10 ns steps, which move each step by under 0.02 % against the
+   integrator bench's trtol = 1 and 2 ns at typical.
+3. The sixteen sampling capacitor pairs are read from the same deck, so each VBE cycle takes the
+   weight of the capacitor that sampled it.
+4. The model trims the part at 30 C over the sixteen codes with the fixed line, then converts
+   once at every 0.05 C from -40 to 100 C (4096 cycles each, quantization included) and prints
+   the peak |error| as error_c.
+
+A run takes 2 to 6 CPU-minutes, so the 90 runs of the three corners take far longer than CI's
+budget. `make accuracy` runs them outside CI, and the inaccuracy row stays in signoff/pending
+with the figures below until a run of 30 samples fits CI.
+
+Results
+-------
+
+Runs of `make accuracy` (signoff sim sweeps/accuracy.toml accuracy at each corner, 30 samples,
+model fed by the schematic with the extracted core), commit 2378d9c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean + 3 sigma
+     - Mean, sigma
+     - Largest sample
+     - Trim codes
+     - eps at 30 C (per V)
+   * - typical
+     - 1.257 C
+     - 0.627 C, 0.210 C
+     - 1.081 C
+     - 3 to 12
+     - -0.0044 to +0.0038
+
+The stretch row (0.5 C) is missed at typical.
+
+.. image:: accuracy_error.png
+
+Two effects stand out in the curves. Most samples carry a tilt that the trim at 30 C leaves,
+from the PNPs, the unit sources and the capacitor pairs. Near 25 C, where mu is 1/2, some
+samples jump by up to 0.8 C over a narrow band. There the bitstream is 0101 and a loop whose
+integrator has eps away from zero locks to it over a range of input, so one conversion reads
+mu = 1/2 exactly. The largest errors come from the samples with the largest |eps| (correlation
+0.69 over the 30 typical samples), which is why the integrator's eps under mismatch is the item
+to mend first (integrator-mismatch in signoff/pending).
