@@ -8,7 +8,11 @@ import pytest
 
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "comparator.sp"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def test_ngspice_is_installed():
+    # the cases below need it, and a missing simulator must fail rather than skip
+    assert shutil.which("ngspice") is not None
 
 # plain passives and logic in place of the kit's
 KIT = """

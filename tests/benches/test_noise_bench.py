@@ -44,7 +44,6 @@ def test_rc_integral_is_ktc():
     assert cosine @ power == pytest.approx(ktc * math.exp(-1), rel=0.005)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_rc_from_ngspice_reads_alike(tmp_path):
     shutil.copy(case("rc.sp"), tmp_path)
     subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=60)
