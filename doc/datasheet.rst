@@ -79,10 +79,38 @@ The DEM-averaged current ratio is set before trim and does not depend on the cod
 Results
 -------
 
-The results and the run behind each figure are in the table of the README. Every figure there
-says whether it comes from the schematic, the extracted layout or the model. The core (units and
-pnp_pair) is drawn and extracted with its capacitances, and every whole-circuit bench simulates
-it so; the other blocks are still simulated from their schematics.
+Every row of the specification is listed below with its figure at each corner and its least
+margin. "Schematic with the extracted core" means units and pnp_pair from their Magic layouts
+with extracted capacitances and every other block from its schematic, which is how every
+whole-circuit bench simulates the macro. Model rows run the cycle-by-cycle model on figures that
+the same netlists give. The table is written by tools/datasheet_table.py from the values of the
+runs named in its last column.
+
+.. include:: datasheet_table.rst
+
+Curves
+------
+
+The reading of the nominal part of each corner at trim code 8 follows the line to within its
+curvature, which the trim at 30 C centres.
+
+.. image:: mu_corners.png
+   :alt: mu against temperature at the three corners, and the reading's error before trim
+
+After trim, each mismatch sample's error stays inside +-1.5 C at typical. The narrow spikes near
+25 C are single conversions that lock to mu = 1/2 (doc/accuracy.rst).
+
+.. image:: accuracy_error.png
+   :alt: error after trim at 30 C against temperature, 30 mismatch samples
+
+The bias starts as en rises, bias_ok releases the controller's reset through two clock cycles,
+eight reset cycles follow, and the first decision that counts comes 12.0 us after en.
+
+.. image:: wakeup_typical.png
+   :alt: wake-up at typical, vpb settling and the controller's reset and clock
+
+The core is drawn common-centroid, the six unit sources and their cascodes in a row between
+dummies and the PNPs ABBA with end dummies.
 
 .. image:: core_layout.png
    :alt: Layout of units (six unit sources and cascodes between dummies) and pnp_pair (ABBA)
