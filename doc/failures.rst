@@ -253,6 +253,11 @@ Integrator step error under mismatch (open, first attempt)
    The accuracy run shows what the spread costs: at typical the samples with the largest |eps|
    have the largest errors after trim (doc/accuracy.rst).
 
+Wake-up bench over its time limit on a loaded machine
+   The wakeup bench at typical, which takes about 22 CPU-minutes, did not finish within
+   signoff's 30-minute limit while five accuracy runs shared the machine. The power and wakeup
+   benches now have 45 minutes in signoff/mastif.toml. The figures do not depend on the limit.
+
 Accuracy sweep lines cut by ngspice's notes
    The accuracy bench first read the front-end sweep from ngspice's log, where each line of
    figures was echoed on stdout. At fast_hot and under mismatch ngspice's gmin-stepping notes on
