@@ -24,15 +24,17 @@ How one sample is run
    once at every 0.05 C from -40 to 100 C (4096 cycles each, quantization included) and prints
    the peak |error| as error_c.
 
-A run takes 2 to 6 CPU-minutes, so the 90 runs of the three corners take far longer than CI's
-budget. `make accuracy` runs them outside CI, and the inaccuracy row stays in signoff/pending
+A run took 3.0 CPU-minutes on average at slow_cold, 3.4 at typical and 5.3 at fast_hot, so the 90
+runs of the three corners take far longer than CI's budget. `make accuracy` runs them outside CI, and the inaccuracy row stays in signoff/pending
 with the figures below until a run of 30 samples fits CI.
 
 Results
 -------
 
 Runs of `make accuracy` (signoff sim sweeps/accuracy.toml accuracy at each corner, 30 samples,
-model fed by the schematic with the extracted core), commit 2378d9c.
+model fed by the schematic with the extracted core), at commits 2378d9c, 47b8ddf and 72ecd9e,
+which hold the same benches, cells and model. The three corners took 351 CPU-minutes, five runs
+at a time.
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +51,21 @@ model fed by the schematic with the extracted core), commit 2378d9c.
      - 1.081 C
      - 3 to 12
      - -0.0044 to +0.0038
+   * - slow_cold
+     - 1.108 C
+     - 0.578 C, 0.177 C
+     - 1.031 C
+     - 3 to 10
+     - -0.0039 to +0.0041
+   * - fast_hot
+     - 1.305 C
+     - 0.636 C, 0.223 C
+     - 1.324 C
+     - 4 to 13
+     - -0.0041 to +0.0034
 
-The stretch row (0.5 C) is missed at typical.
+The row (1.5 C) is met at every corner with 0.19 C of margin at the worst, fast_hot. The stretch
+row (0.5 C) is missed at every corner.
 
 .. image:: accuracy_error.png
 

@@ -54,7 +54,8 @@ Rows that are not met, and figures not yet measured, stand in signoff/pending.
 | Controller layout: detailed-route DRC violations | 0 | 0 | | | same run |
 | Resolution: rms of one 4096-cycle conversion, quantization and .noise estimate | at most 0.1 C | 0.0525 C | 0.0504 C | 0.0548 C | resolution bench, `signoff sim`, model with .noise of the schematic and extracted core |
 | Front end alone after trim at 30 C, ideal integrator, -40 to 100 C | at most 1.5 C | 0.37 C | 0.34 C | 0.46 C | same runs, model |
-| Inaccuracy after trim at 30 C, 30 mismatch samples, mean + 3 sigma | at most 1.5 C | see doc/accuracy.rst | | | accuracy bench, `make accuracy` (outside CI, pending), model fed by the schematic and extracted core |
+| Inaccuracy after trim at 30 C, 30 mismatch samples, mean + 3 sigma | at most 1.5 C | 1.257 C | 1.108 C | 1.305 C | accuracy bench, `make accuracy` (outside CI, so pending), model fed by the schematic and extracted core, doc/accuracy.rst |
+| Inaccuracy, stretch | at most 0.5 C | 1.257 C | 1.108 C | 1.305 C | same runs |
 | Supply sensitivity (stretch) | at most 0.2 C/V | not built (pending) | | | |
 
 Area of the drawn core: units 4136.5 um2, pnp_pair 295.6 um2 (`signoff run signoff/core.toml`).
