@@ -199,6 +199,15 @@ refine-runs: $(REFINE_RUNS)
 $(SWEEP_DIR)/refine/%.status: FORCE
 	$(call sweep_run,signoff sim -j 1 $(REFINE) $(firstword $(subst ., ,$*)) --corner typical --at tmax=$(patsubst $(firstword $(subst ., ,$*)).%,%,$*) --out $(SWEEP_DIR)/refine/$*)
 
+# the datasheet's table of rows, from a signoff run of signoff/mastif.toml and make accuracy
+SIGNOFF_VALUES := $(BUILD)/signoff/mastif/spec/values.csv
+SIGNOFF_RUN := signoff run signoff/mastif.toml
+.PHONY: datasheet-table
+datasheet-table:
+	python3 tools/datasheet_table.py --config $(ACCURACY) --output doc/datasheet_table.rst \
+	  --run "$(SIGNOFF_RUN)=$(SIGNOFF_VALUES)" \
+	  $(foreach corner,$(ACCURACY_CORNERS),--run "make accuracy=$(SWEEP_DIR)/accuracy/accuracy.$(corner)/spec/values.csv")
+
 FORCE:
 
 clean:
