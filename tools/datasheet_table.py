@@ -23,6 +23,10 @@ SOURCES = {
     "logic": "RTL and kit cell models in Icarus",
 }
 DEFAULT_SOURCE = "schematic with the extracted core"
+# rows whose bench serves more than one kind of figure
+ROW_SOURCES = {
+    "frontend_inaccuracy": "model fed by the front end's schematic and extracted core",
+}
 
 
 def statistic(values, row):
@@ -87,7 +91,7 @@ def table_lines(rows, values, named):
         least = min(margin(figure, row) for figure in figures.values())
         cells = [number(figures[corner]) if corner in figures else "" for corner in CORNERS]
         lines.append([label, limit_text(row), *cells, number(least),
-                      SOURCES.get(bench, DEFAULT_SOURCE), named[name]])
+                      ROW_SOURCES.get(name, SOURCES.get(bench, DEFAULT_SOURCE)), named[name]])
     return lines
 
 
