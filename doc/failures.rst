@@ -259,7 +259,7 @@ CI over its time and CPU budget
    minutes and 189 CPU-minutes for 6eec937 on the machine used before. The flow, resolution and
    fault runs added since take about 5 CPU-minutes. The seven long transients ran side by side
    and took 36 to 41 minutes each (conversion at three corners, wakeup at three, power), against
-   16 to 28 CPU-minutes each before, and standby took 12.8 minutes alone and 12 in CI, so this
+   16 to 28 CPU-minutes each before, and standby took 12.8 minutes beside one other run and 12 in CI, so this
    machine runs those decks about 1.5 times slower. The budget is not met (signoff/pending), and
    a 2-core machine would need about 145 minutes. The candidates to cut are the conversion
    bench's own 64-cycle integrator run (the accuracy bench's 16-cycle fit at trtol = 7 takes a

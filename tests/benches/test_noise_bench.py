@@ -25,37 +25,58 @@ def case(name):
     return str(CASES / name)
 
 
-def rc_spectrum(path=case("rc.raw")):
+@pytest.fixture(scope="module")
+def rc_raw(tmp_path_factory):
+    # the raw file is made here rather than committed, as every waveform is
+    folder = tmp_path_factory.mktemp("rc")
+    shutil.copy(case("rc.sp"), folder)
+    subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder, check=True, capture_output=True, timeout=60)
+    return str(folder / "rc.raw")
+
+
+def garbled(rc_raw, tmp_path, change):
+    with open(rc_raw, "rb") as handle:
+        data = change(handle.read())
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(data)
+    return str(path)
+
+
+def rc_spectrum(path):
     frequency, powers = noise.noise_spectra(noise.read_raw(path))
     assert list(powers) == ["xr1"]
     return frequency, powers["xr1"]
 
 
-def test_rc_density_is_4ktr():
-    _, power = rc_spectrum()
+def test_rc_density_is_4ktr(rc_raw):
+    _, power = rc_spectrum(rc_raw)
     assert math.sqrt(power[0]) == pytest.approx(math.sqrt(4 * noise.BOLTZMANN * KELVIN * RC_OHM), rel=1e-3)
 
 
-def test_rc_integral_is_ktc():
-    frequency, power = rc_spectrum()
+def test_rc_integral_is_ktc(rc_raw):
+    frequency, power = rc_spectrum(rc_raw)
     plain, cosine = noise.band_weights(frequency, SPACING_S)
     ktc = noise.BOLTZMANN * KELVIN / RC_FARAD
     assert plain @ power == pytest.approx(ktc, rel=0.005)
     assert cosine @ power == pytest.approx(ktc * math.exp(-1), rel=0.005)
 
 
-def test_rc_from_ngspice_reads_alike(tmp_path):
-    shutil.copy(case("rc.sp"), tmp_path)
-    subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=60)
-    frequency, power = rc_spectrum(str(tmp_path / "rc.raw"))
+def test_rc_total_is_ktc(rc_raw):
+    frequency, power = rc_spectrum(rc_raw)
     plain, _ = noise.band_weights(frequency, SPACING_S)
     assert math.sqrt(plain @ power) == pytest.approx(noise.thermal_rms(KELVIN, RC_FARAD), rel=0.005)
 
 
-@pytest.mark.parametrize("name", ["rc_truncated.raw", "rc_count.raw", "rc_complex.raw"])
-def test_garbled_raw_fails(name):
+@pytest.mark.parametrize("change", [lambda data: data[:-100],
+                                    lambda data: data.replace(b"No. Variables: 6", b"No. Variables: 7", 1),
+                                    lambda data: data.replace(b"Flags: real", b"Flags: complex", 1)],
+                         ids=["truncated", "count", "complex"])
+def test_garbled_raw_fails(rc_raw, tmp_path, change):
+    path = garbled(rc_raw, tmp_path, change)
+    with open(path, "rb") as handle, open(rc_raw, "rb") as original:
+        assert handle.read() != original.read()
     with pytest.raises(ValueError):
-        noise.read_raw(case(name))
+        noise.read_raw(path)
 
 
 def test_missing_raw_fails(tmp_path):
@@ -63,36 +84,39 @@ def test_missing_raw_fails(tmp_path):
         noise.read_raw(str(tmp_path / "noise_vbe.raw"))
 
 
-def test_nan_in_spectrum_fails():
+def test_nan_in_spectrum_fails(rc_raw):
+    raw = noise.read_raw(rc_raw)
+    values = raw.values.copy()
+    values[10, raw.names.index("onoise_spectrum")] = float("nan")
     with pytest.raises(ValueError, match="nan"):
-        noise.noise_spectra(noise.read_raw(case("rc_nan.raw")))
+        noise.noise_spectra(noise.Raw(raw.plot, raw.names, values))
 
 
-def altered(change):
-    raw = noise.read_raw(case("rc.raw"))
+def altered(rc_raw, change):
+    raw = noise.read_raw(rc_raw)
     values = raw.values.copy()
     change(values, raw.names)
     return noise.Raw(raw.plot, raw.names, values)
 
 
-def test_negative_density_fails():
+def test_negative_density_fails(rc_raw):
     def negative(values, names):
         values[10, names.index("onoise_r.xr1.r1")] = -1e-9
 
     with pytest.raises(ValueError, match="negative"):
-        noise.noise_spectra(altered(negative))
+        noise.noise_spectra(altered(rc_raw, negative))
 
 
-def test_devices_short_of_the_total_fail():
+def test_devices_short_of_the_total_fail(rc_raw):
     def halve(values, names):
         values[:, names.index("onoise_r.xr1.r1")] /= 2
 
     with pytest.raises(ValueError, match="misses onoise_spectrum"):
-        noise.noise_spectra(altered(halve))
+        noise.noise_spectra(altered(rc_raw, halve))
 
 
-def test_other_plot_fails():
-    raw = noise.read_raw(case("rc.raw"))
+def test_other_plot_fails(rc_raw):
+    raw = noise.read_raw(rc_raw)
     with pytest.raises(ValueError, match="not a noise spectrum"):
         noise.noise_spectra(noise.Raw("Operating Point", raw.names, raw.values))
 
