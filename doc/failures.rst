@@ -259,11 +259,12 @@ CI over its time and CPU budget
    minutes and 189 CPU-minutes for 6eec937 on the machine used before. The flow, resolution and
    fault runs added since take about 5 CPU-minutes. The seven long transients ran side by side
    and took 36 to 41 minutes each (conversion at three corners, wakeup at three, power), against
-   16 to 28 CPU-minutes each before, and standby took 12.8 minutes beside one other run and 12 in CI, so this
-   machine runs those decks about 1.5 times slower. The budget is not met (signoff/pending), and
-   a 2-core machine would need about 145 minutes. The candidates to cut are the conversion
-   bench's own 64-cycle integrator run (the accuracy bench's 16-cycle fit at trtol = 7 takes a
-   third of the time) and the wakeup tran, which runs 8 us past the first decision.
+   16 to 28 CPU-minutes each before. Standby took 12.8 minutes beside one other run and 12 in CI,
+   so this machine runs those decks about 1.5 times slower. The budget is not met
+   (signoff/pending), and a 2-core machine would need about 145 minutes. The candidates to cut
+   are the conversion bench's own 64-cycle integrator run (the accuracy bench's 16-cycle fit at
+   trtol = 7 took a third of the time in a 14-cycle test) and the wakeup transient, which runs
+   8 us past the first decision.
 
 Wake-up bench over its time limit on a loaded machine
    The wakeup bench at typical, which takes about 22 CPU-minutes, did not finish within
