@@ -199,6 +199,21 @@ refine-runs: $(REFINE_RUNS)
 $(SWEEP_DIR)/refine/%.status: FORCE
 	$(call sweep_run,signoff sim -j 1 $(REFINE) $(firstword $(subst ., ,$*)) --corner typical --at tmax=$(patsubst $(firstword $(subst ., ,$*)).%,%,$*) --out $(SWEEP_DIR)/refine/$*)
 
+# supply run with the integrator fitted at 1.7 and 1.9 V too, at the three corners side by side
+SUPPLY := sweeps/supply.toml
+SUPPLY_RUNS := $(ACCURACY_CORNERS:%=$(SWEEP_DIR)/supply/supply_integrator.%.status)
+
+.PHONY: supply-integrator supply-integrator-runs
+supply-integrator: deps all
+	$(MAKE) -j 3 --no-print-directory supply-integrator-runs
+	@grep -h -E '^supply_integrator ' $(SUPPLY_RUNS:.status=.log)
+	$(call sweep_check,$(SUPPLY_RUNS))
+
+supply-integrator-runs: $(SUPPLY_RUNS)
+
+$(SWEEP_DIR)/supply/%.status: FORCE
+	$(call sweep_run,signoff sim -j 1 $(SUPPLY) $(call bench_of,$*) --corner $(call corner_of,$*) --out $(SWEEP_DIR)/supply/$*)
+
 # the datasheet's table of rows, from a signoff run of signoff/mastif.toml and make accuracy
 SIGNOFF_VALUES := $(BUILD)/signoff/mastif/spec/values.csv
 SIGNOFF_RUN := signoff run signoff/mastif.toml

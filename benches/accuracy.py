@@ -11,21 +11,21 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from frontend_op import kit_resistor  # noqa: E402
+from frontend_op import frontend_circuit, kit_resistor  # noqa: E402
 from integrator import integrator_figures  # noqa: E402
 from mastif_model.accuracy import FIXED_LINE, accuracy  # noqa: E402
 from mastif_model.figures import NOMINAL_CODE, TRIM_CODES, FrontEndFigures, IntegratorFigures  # noqa: E402
 from mastif_model.loop import DEM_STATES  # noqa: E402
 from mastif_model.spice import run_ngspice  # noqa: E402
 
-ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 SWEEP_C = (-40, 100, 35)
 TEMPERATURES_C = tuple(range(SWEEP_C[0], SWEEP_C[1] + 1, SWEEP_C[2]))
 INTEGRATOR_TEMPERATURES_C = (-40, 30, 100)
 
 # Short integrator runs of sixteen cycles, with the first seed from this one that holds every kind
-# of cycle after every kind at least three times. trtol = 7 and 10 ns steps move each step by under
-# 0.02 % against trtol = 1 and 2 ns steps at typical, for a third of the time.
+# of cycle after every kind at least three times. trtol = 7 and 10 ns steps move the gains by up to
+# 0.015 % at slow_cold, 0.035 % at typical and 0.054 % at fast_hot against trtol = 1 and 2 ns steps,
+# for 40 % of the time (doc/accuracy.rst).
 INTEGRATOR_CYCLES = 16
 INTEGRATOR_SEED = 20261222
 INTEGRATOR_STEP_NS = 10
@@ -38,19 +38,7 @@ def sweep_deck(header, netlist, vdd, output):
     The figures go to a file of their own, because ngspice's notes on stderr can land in the middle
     of a line of its stdout.
     """
-    lines = [
-        "* Mastif front end over temperature, trim code and DEM state",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/spice/frontend.spice",
-        "vsup vdd 0 {vdd}",
-        "xfe vdd 0 vdd t0 t1 t2 t3 s0 s1 s2 s3 s4 s5 sw ea eb ibota vcm bias_ok frontend",
-        "* the OTA's bias input as the OTA loads it",
-        "xdiode ibota ibota vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 mult=1",
-        "+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'",
-        "+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'",
-        "* logic levels through kit resistors",
-    ]
+    lines = frontend_circuit("* Mastif front end over temperature, trim code and DEM state", header, netlist)
     nodes = [f"t{bit}" for bit in range(4)] + [f"s{unit}" for unit in range(6)] + ["sw"]
     for node in nodes:
         lines.append(f"v{node} {node}_source 0 0")

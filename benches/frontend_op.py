@@ -13,13 +13,14 @@ def kit_resistor(name, a, b):
     return f"xr{name} {a} {b} 0 sky130_fd_pr__res_high_po W=1 L=2 mult=1 m=1"
 
 
-def frontend_deck(header, netlist, trim=8):
-    lines = [
-        "* Mastif front end operating point in the twelve DEM states",
+def frontend_circuit(title, header, netlist):
+    """Deck lines up to the logic levels: the front end enabled, on its supply, with the OTA's bias
+    input loaded as the OTA loads it. The caller drives t0..t3, s0..s5 and sw."""
+    return [
+        title,
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/spice/frontend.spice",
-        ".param ptr=0 role=0",
         "vsup vdd 0 {vdd}",
         "xfe vdd 0 vdd t0 t1 t2 t3 s0 s1 s2 s3 s4 s5 sw ea eb ibota vcm bias_ok frontend",
         "* the OTA's bias input as the OTA loads it",
@@ -28,6 +29,14 @@ def frontend_deck(header, netlist, trim=8):
         "+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'",
         "* logic levels through kit resistors",
     ]
+
+
+def frontend_deck(header, netlist, trim=8, supply=None):
+    """With supply, the deck sets vdd to it in place of the corner's."""
+    lines = frontend_circuit("* Mastif front end operating point in the twelve DEM states", header, netlist)
+    lines.append(".param ptr=0 role=0")
+    if supply is not None:
+        lines.append(f".param vdd={supply}")
     for bit in range(4):
         level = "{vdd}" if (trim >> bit) & 1 else "0"
         lines.append(f"vt{bit} t{bit}_source 0 {level}")
@@ -54,12 +63,12 @@ def frontend_deck(header, netlist, trim=8):
     return "\n".join(lines) + "\n"
 
 
-def frontend_states(header, netlist, work, trim=8):
-    """VBE and dVBE of the twelve DEM states, as two lists."""
-    deck = os.path.join(work, "frontend_op.sp")
+def frontend_states(header, netlist, work, trim=8, supply=None, name="frontend_op"):
+    """VBE and dVBE of the twelve DEM states, as two lists, at the corner's supply unless given."""
+    deck = os.path.join(work, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(frontend_deck(header, netlist, trim))
-    text = run_ngspice(deck, os.path.join(work, "frontend_op.log"), timeout_s=600)
+        handle.write(frontend_deck(header, netlist, trim, supply))
+    text = run_ngspice(deck, os.path.join(work, f"{name}.log"), timeout_s=600)
     names = [f"{kind}_s{state}" for kind in ("vbe", "dvbe") for state in range(DEM_STATES)]
     values = printed_values(text, names)
     return ([values[f"vbe_s{state}"] for state in range(DEM_STATES)],

@@ -104,7 +104,8 @@ def control_waves(bits, vdd):
 
 
 def integrator_deck(header, netlist, bits, vdd, data_path, temperature_c=None, max_step_ns=None,
-                    trtol=1, capacitors=False):
+                    trtol=1, capacitors=False, set_vdd=False):
+    """With set_vdd, the deck sets the supply to vdd in place of the corner's."""
     waves, _ = control_waves(bits, vdd)
     stop_us = START_US + RESET_CYCLES + len(bits) + 0.1
     vsel = " ".join(f"vsel{index}" for index in range(16))
@@ -116,6 +117,7 @@ def integrator_deck(header, netlist, bits, vdd, data_path, temperature_c=None, m
         f".include {ROOT}/spice/frontend.spice",
         f".include {ROOT}/spice/modulator.spice",
         *([] if temperature_c is None else [f".temp {temperature_c}"]),
+        *([f".param vdd={vdd}"] if set_vdd else []),
         "vsup vdd 0 {vdd}",
         "xfront vdd 0 en trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 sel4 sel5 swap ea eb ibota vcm"
         " bias_ok frontend",
@@ -162,7 +164,7 @@ def integrator_deck(header, netlist, bits, vdd, data_path, temperature_c=None, m
 
 
 def integrator_figures(header, netlist, work, vdd, vbe, dvbe, cycles=CYCLES, seed=SEED, name="integrator",
-                       temperature_c=None, max_step_ns=None, trtol=1, capacitors=False):
+                       temperature_c=None, max_step_ns=None, trtol=1, capacitors=False, set_vdd=False):
     """Runs the forced-sequence deck and fits the steps. Returns the figures and a summary.
 
     With capacitors, each VBE cycle's ideal step is scaled by the weight of its sampling
@@ -173,7 +175,7 @@ def integrator_figures(header, netlist, work, vdd, vbe, dvbe, cycles=CYCLES, see
     deck = os.path.join(work, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(integrator_deck(header, netlist, bits, vdd, data, temperature_c, max_step_ns, trtol,
-                                     capacitors))
+                                     capacitors, set_vdd))
     text = run_ngspice(deck, os.path.join(work, f"{name}.log"), timeout_s=1800)
     printed_values(text, ["integrator_done"])
     weights = None

@@ -16,8 +16,14 @@ How one sample is run
    the DEM pointer and the VBE unit rotating as the controller turns them, at -40, 30 and 100 C.
    Its four after-kind gains and eps are fitted at each temperature, normalised to the operating
    point of the same DEM states, and the model interpolates them linearly in temperature. These
-   runs use trtol = 7 and 10 ns steps, which move each step by under 0.02 % against the
-   integrator bench's trtol = 1 and 2 ns at typical.
+   runs use trtol = 7 and 10 ns steps. Against trtol = 1 and 2 ns on the same nominal netlists
+   (the corner netlists of the CI run at 3b3494c, 16 cycles, the bench's seed, at the corner's own
+   temperature, integrator_figures called by hand), the four gains move by 0.002 to 0.015 % at
+   slow_cold (-40 C), by 0.011 to 0.035 % at typical (27 C) and by 0.005 to 0.054 % at fast_hot
+   (100 C), where the two VBE gains move most, and eps by 1.6e-5 to 2.5e-5 per volt. At mu = 0.62
+   a 0.05 % VBE gain moves mu by about 1.2e-4, some 0.08 C of reading at 100 C, which the trim at
+   30 C does not take out; the figures below carry that error of the settings. The trtol = 7 runs
+   took 69 s against 182 to 185 s.
 3. The sixteen sampling capacitor pairs are read from the same deck, so each VBE cycle takes the
    weight of the capacitor that sampled it.
 4. The model trims the part at 30 C over the sixteen codes with the fixed line, then converts

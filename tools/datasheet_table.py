@@ -18,7 +18,7 @@ HEADER = ["Row", "Limit", "typical", "slow_cold", "fast_hot", "Margin", "Source"
 SOURCES = {
     "accuracy": "model fed by the blocks' schematics and the extracted core",
     "resolution": "model with .noise of the schematics and the extracted core",
-    "supply": "model fed by the blocks' schematics and the extracted core",
+    "supply": "model fed by the front end's schematic and extracted core, ideal integrator",
     "flow": "routed controller (OpenROAD)",
     "logic": "RTL and kit cell models in Icarus",
 }
