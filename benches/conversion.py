@@ -20,7 +20,11 @@ from mastif_model.residue import decisions_against_output  # noqa: E402
 from mastif_model.spice import printed_values, read_wrdata, run_ngspice, shim_reversals  # noqa: E402
 
 CYCLES = 128
-WAKE_US = 22
+# the first integrating cycle starts near 12.05 us at every corner; 14 us leaves two cycles after
+# the last of the 128, and a later wake-up fails the bench with too few cycles
+WAKE_US = 14
+# the bench's own integrator run; 32 cycles hold at least three of each kind of step
+INTEGRATOR_CYCLES = 32
 DECISION_MARGIN_V = 5e-3
 DEM_NODES = " ".join([f"v(xdut.sel{unit})" for unit in range(6)] + ["v(xdut.swap)"])
 NODES = f"v(xdut.gck) v(bs) v(xdut.int_rst) diff v(xdut.xmod.strobe) {DEM_NODES}"
@@ -41,6 +45,8 @@ def conversion_deck(header, netlist, stop_us, max_step_ns, data_path):
 .save v(xdut.gck) v(bs) v(xdut.int_rst) v(xdut.xmod.outp) v(xdut.xmod.outn) v(xdut.xmod.strobe) {DEM_NODES}
 * the comparator's regeneration and the phase edges need the tight truncation-error tolerance
 .options trtol=1
+* KLU takes an eighth less time than the default sparse solver here
+.options klu
 
 .control
 set num_threads=1
@@ -76,7 +82,7 @@ def measure(time, gck, bs, int_rst, output, strobe, dem, vdd):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--max-step-ns", type=float, default=2.0,
+    parser.add_argument("--max-step-ns", type=float, default=5.0,
                         help="largest time step of the whole-circuit run")
     arguments = parser.parse_args()
 
@@ -87,7 +93,7 @@ def main():
 
     # block figures of this corner
     vbe, dvbe = frontend_states(header, netlist, work)
-    gains, summary = integrator_figures(header, netlist, work, vdd, vbe, dvbe)
+    gains, summary = integrator_figures(header, netlist, work, vdd, vbe, dvbe, cycles=INTEGRATOR_CYCLES)
     figures = LoopFigures(vbe=tuple(vbe), dvbe=tuple(dvbe), **gains)
 
     # model of the same run

@@ -7,7 +7,9 @@
 
 .save i(vsup)
 .control
-tran 1n 14u
+* Steps up to 10 ns: with en low only the clock input moves, and its edges are breakpoints of
+* the clock source, so the truncation-error control takes short steps through them
+tran 10n 14u
 let idd = -i(vsup)
 * bias, OTA and phases take a few microseconds to discharge after en falls
 meas tran idd_avg avg idd from=9u to=14u

@@ -9,6 +9,8 @@
 .param tmax=5n
 .csparam tmax_step={tmax}
 .options trtol=1
+* KLU factors this 17 000-equation matrix in 40 % of the time of the default sparse solver
+.options klu
 .include $ROOT/benches/edge_steps.spice
 .include $ROOT/build/ctrl/mastif_ctrl.spice
 .include $ROOT/benches/mastif_tb.spice
@@ -16,11 +18,14 @@
 
 .save v(vdd) v(en) v(xdut.xfe.vpb) v(xdut.gck) v(xdut.int_rst) v(xdut.bias_ok)
 .control
-tran 1n 22u 0 $&tmax_step
+* The first decision comes near 13 us at every corner (t_run near 12.05 us). The run stops at
+* 15 us, so a wake-up later than about 14 us fails to measure and fails the row, short of the
+* 20 us limit; that costs a third less than running to 22 us.
+tran 1n 15u 0 $&tmax_step
 * waveforms for the datasheet's wake-up plot (tools/plot_wakeup.py)
 wrdata wakeup.data v(en) v(xdut.xfe.vpb) v(xdut.bias_ok) v(xdut.int_rst) v(xdut.gck)
 * 1 % of a weak-inversion unit current is 0.34 mV on vpb (n = 1.3)
-meas tran vpb_final find v(xdut.xfe.vpb) at=21u
+meas tran vpb_final find v(xdut.xfe.vpb) at=15u
 let vpb_error = abs(v(xdut.xfe.vpb) - vpb_final)
 let unsettled = (vpb_error gt 0.34m) * time
 let t_bias = vecmax(unsettled)

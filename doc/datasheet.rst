@@ -58,6 +58,13 @@ with A = 642.99 C and B = -296.76 C for every part. The line is chosen once from
 at the typical corner (make readout-line, from the accuracy bench's front end and integrator,
 schematic with the extracted core) and holds no curvature correction. One count is 0.157 C.
 
+The reading falls as the supply rises: by 0.56 C per volt at the typical corner, 0.47 at
+slow_cold and 0.74 at fast_hot from the front end alone (supply bench, the row
+supply_sensitivity below, which misses its 0.2 C/V stretch limit), and by 0.40, 0.13 and 0.33
+C/V with the integrator's own change included (`make supply-integrator`). Over the whole 1.7 to
+1.9 V range that is at most 0.15 C; a part trimmed at one supply and read at another carries that
+difference.
+
 Trim procedure
 --------------
 

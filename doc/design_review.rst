@@ -169,7 +169,7 @@ that mended them.
        integrator output (one at +0.20 V) and at fast_hot the output climbed to +1.06 V. The
        comparator alone decided +-20 and +-50 mV wrongly. The kit-cell controller's wake counter
        lost and gained counts.
-     - trtol = 1 in every deck with logic or the comparator; 2 ns bound in the conversion deck,
+     - trtol = 1 in every deck with logic or the comparator; 5 ns bound in the conversion deck,
        0.2 ns in the comparator deck, breakpoints every 0.5 ns through the p1 edges in the power
        and wakeup decks. A short deck of the controller showed the lost counts numerical.
      - Conversion bench prints wrong_decisions and decisions_against_sign (0 at every corner);
@@ -237,3 +237,15 @@ that mended them.
      - in_low = in_high = vdd/2. The kit-cell controller, which the power and wakeup benches
        run, has real inputs and no such band.
      - Test of tools/cosim_wrapper.py; conversion bench prints dem_violations (0 at every corner).
+   * - 21
+     - Bias current that follows the supply
+     - medium (stretch row)
+     - From 1.7 to 1.9 V the small emitter's VBE rises by 0.52 to 0.56 mV at the three corners,
+       about 10 % more unit current per volt, and the reading falls by 0.47 to 0.74 C/V against
+       the 0.2 C/V stretch limit (supply bench, front end alone; 0.13 to 0.40 C/V with the
+       integrator's change, make supply-integrator). The beta multiplier's NMOS pair
+       has no cascode and the drain of MN2 sits at vpb, which follows the supply.
+     - Not mended yet: an NMOS cascode on the pair is the fix to try (doc/failures.rst, "Reading
+       that moves with the supply").
+     - Supply bench (supply_sensitivity, stretch, every corner); `make supply-integrator` adds
+       the integrator's share outside CI.

@@ -40,6 +40,20 @@ Bias current too low when cold
    slow_cold fell to 0.47 of typical. W/L = 20 keeps the pair in weak inversion and the current
    PTAT (0.74 uA at slow_cold, 1.43 uA at fast_hot).
 
+Reading that moves with the supply (open, stretch row, no attempt yet)
+   The supply bench reads -0.56 C/V at typical, -0.47 C/V at slow_cold and -0.74 C/V at fast_hot
+   from the front end alone, against the 0.2 C/V stretch limit (`signoff sim` of the supply bench
+   at each corner, extracted core, schematic elsewhere). From 1.7 to 1.9 V the small emitter's
+   VBE rises by 0.52 to 0.56 mV while dVBE moves by under 6 uV, so the unit current rises by about
+   10 % per volt and the ratio holds. With the integrator fitted at each supply as well (`make
+   supply-integrator`, 32-cycle runs at trtol = 1) the figures are -0.40, -0.13 and -0.33 C/V:
+   the integrator's gains and eps move with the supply too (eps -0.0015 per volt at 1.7 V against
+   -0.0006 at 1.9 V at fast_hot) and take back part of the front end's share. The likely cause is the beta
+   multiplier: its PMOS mirror is cascoded, but its NMOS pair is not, and the drain of MN2 sits at
+   vpb, which follows the supply, while MN1 is a diode. An NMOS cascode on the pair (or a drain
+   of MN2 held at the diode's level) is the fix to try; it moves the bias of every block, so it
+   waits for a change of the core with its full set of runs.
+
 OTA and comparator
 ------------------
 
@@ -167,24 +181,34 @@ Function row missed at slow_cold and fast_hot (closed)
 Time steps too long for the comparator and the phase edges
    With 2 ns steps and trtol = 7, 37 of 127 decisions at typical went against the sign of the
    integrator output (one at +0.20 V) and at fast_hot the output climbed to +1.06 V. The
-   conversion deck now runs with trtol = 1 and a 2 ns step bound; the comparator deck with
-   trtol = 1 and 0.2 ns; the power and wakeup decks with trtol = 1, 5 ns and breakpoints through
-   the p1 edges.
+   conversion deck now runs with trtol = 1 and a 5 ns step bound (2 ns until the CI budget was
+   cut, see "CI over its time and CPU budget"); the comparator deck with trtol = 1 and 0.2 ns; the
+   power and wakeup decks with trtol = 1, 5 ns and breakpoints through the p1 edges.
 
-   Step refinement at typical. The conversion bench with a 0.2 ns bound in place of 2 ns gives
-   mu_rc 0.503620 against 0.503590 and mu_error 5.4e-5 against 3.8e-5 (a move of 1.6e-5, against
-   a tenth of the 0.00096 margin), the same 127 decisions with none against the sign of the
-   output, the same output range (-0.1644 to +0.1684 V) and the model's bits in all 128 cycles;
-   it took 42 CPU-minutes against about 16. The 2 ns figures come from `signoff sim`, the 0.2 ns
-   ones from benches/conversion.py run by hand on the same corner header and netlist (extracted
-   core, schematic elsewhere). The power and wakeup benches at a 0.5 ns bound in place of 5 ns
-   take longer than signoff's 30-minute bench limit, so `make refine` runs both bounds through
-   sweeps/refine.toml, which only raises that limit. From the four `signoff sim` commands that
-   target runs, at typical the power bench gives 36.8971 uA
-   against 36.8986 uA (a move of 0.0015 uA, against a tenth of the 33.1 uA margin) and the wakeup
-   bench 12.0012 us at both bounds, with t_bias 2.0367 against 2.0368 us (schematic with the
-   extracted core). On a machine shared with other runs the 0.5 ns runs took 72 and 74 minutes
-   against 39 and 46 at 5 ns.
+   Step refinement at typical. With a 2 ns bound, the conversion bench with a 0.2 ns bound in
+   place of 2 ns gave mu_rc 0.503620 against 0.503590 and mu_error 5.4e-5 against 3.8e-5 (a move
+   of 1.6e-5, against a tenth of the 0.00096 margin), the same 127 decisions with none against
+   the sign of the output, the same output range (-0.1644 to +0.1684 V) and the model's bits in
+   all 128 cycles; it took 42 CPU-minutes against about 16. The 2 ns figures come from `signoff
+   sim`, the 0.2 ns ones from benches/conversion.py run by hand on the same corner header and
+   netlist (extracted core, schematic elsewhere). With the 5 ns bound of CI now, `signoff sim` at
+   typical gives mu_rc 0.503604, 1.6e-5 from the 0.2 ns run, a bound 25 times smaller, with the
+   same decisions, output range and bits (and 0.398713 at slow_cold, 0.616900 at fast_hot, against
+   0.39872 and 0.61691 at 2 ns).
+
+   The power and wakeup benches at a 0.5 ns bound in place of 5 ns take longer than signoff's
+   30-minute bench limit, so `make refine` runs both bounds through sweeps/refine.toml, which only
+   raises that limit. From the four `signoff sim` commands that target runs, at typical, with the
+   decks as they were before the CI budget was cut (22 and 24.5 us, ten cycles of current, the
+   default solver), the power bench gave 36.8971 uA against 36.8986 uA (a move of 0.0015 uA,
+   against a tenth of the 33.1 uA margin) and the wakeup bench 12.0012 us at both bounds, with
+   t_bias 2.0367 against 2.0368 us (schematic with the extracted core). On a machine shared with
+   other runs the 0.5 ns runs took 72 and 74 minutes against 39 and 46 at 5 ns.
+   `make refine` again with the decks of CI now (15 and 17.5 us, four cycles of current, KLU) gave
+   36.8455 uA at 0.5 ns against 36.8439 uA at 5 ns (a move of 0.0016 uA) and the wakeup bench
+   12.0012 us and t_bias 2.0368 us at both bounds (typical, schematic with the extracted core).
+   The 0.5 ns runs took 29 and 26 CPU-minutes against 16 and 14 at 5 ns, with the trtol check of
+   doc/accuracy.rst and the supply-integrator runs sharing the machine.
 
 Slow buses at slow_cold
    A dVBE step after a dVBE cycle had gain 0.957 and one after a VBE cycle 1.000 at slow_cold,
@@ -253,18 +277,37 @@ Integrator step error under mismatch (open, first attempt)
    The accuracy run shows what the spread costs: at typical the samples with the largest |eps|
    have the largest errors after trim (doc/accuracy.rst).
 
-CI over its time and CPU budget
+CI over its time and CPU budget (closed)
    .ci/run on a fresh clone at 8d2e9b2 passed (core SIGNOFF PASS, mastif SIGNOFF OPEN with only
    the inaccuracy row open) but took 43.7 minutes and 286 CPU-minutes on 8 cores, against 29.9
-   minutes and 189 CPU-minutes for 6eec937 on the machine used before. The flow, resolution and
-   fault runs added since take about 5 CPU-minutes. The seven long transients ran side by side
-   and took 36 to 41 minutes each (conversion at three corners, wakeup at three, power), against
-   16 to 28 CPU-minutes each before. Standby took 12.8 minutes beside one other run and 12 in CI,
-   so this machine runs those decks about 1.5 times slower. The budget is not met
-   (signoff/pending), and a 2-core machine would need about 145 minutes. The candidates to cut
-   are the conversion bench's own 64-cycle integrator run (the accuracy bench's 16-cycle fit at
-   trtol = 7 took a third of the time in a 14-cycle test) and the wakeup transient, which runs
-   8 us past the first decision.
+   minutes and 189 CPU-minutes for 6eec937 on the machine used before; 3b3494c took 46.3 minutes
+   and 301 CPU-minutes. The seven long transients ran side by side and took 36 to 41 minutes each
+   (conversion at three corners, wakeup at three, power), and standby 12 to 15.
+
+   ngspice's own accounting (`rusage all`) of a 3 us cut of the wakeup deck showed where the time
+   goes: 104 s to expand the kit-cell controller's transistors into their model bins before the
+   first step, then about 1 200 time points a clock cycle at 14 to 19 ms each, a quarter of which
+   was the matrix factorisation of the 17 418 equations. The conversion deck, with the controller
+   in Icarus, has 4 287 equations and set up in 5 s. The cuts, none of which touches a circuit, a
+   limit or a step bound of the kit-cell decks:
+
+   - wakeup: the run stops at 15 us in place of 22 (the first decision comes at 13.0 us at every
+     corner; a later one fails to measure), and the settled vpb is read there;
+   - power: the supply current is averaged over four cycles from the second integrating cycle on
+     in place of ten from the third, and the run stops at 17.5 us in place of 24.5;
+   - standby: steps up to 10 ns in place of 1 ns, with en low only the clock input moves;
+   - conversion: the run stops 14 us after the start in place of 22 (two cycles after the last
+     of the 128), the step bound is 5 ns in place of 2 ns (see "Time steps too long ..."), and
+     the bench's own integrator run has 32 cycles in place of 64;
+   - the KLU solver in the conversion, power and wakeup decks, which cut the analysis time of the
+     3 us wakeup cut by a quarter (110 s against 144 s) and of a 10 us conversion cut by 13 %.
+
+   With these, `signoff sim` at the three corners, all eight runs side by side, gave the same
+   figures: wakeup 12.001, 12.002 and 12.001 us with t_bias 2.0368, 2.0993 and 1.9533 us (the
+   same to 0.1 ns as before), power 36.844 uA against 36.899 uA over ten cycles (a move of a
+   sixth of a percent of the 33.1 uA margin), standby 0.42796 against 0.42966 uA at fast_hot,
+   and the function row 4.5e-5, 9.5e-5 and 1.2e-5 with every decision on the side of the
+   output. The conversion took 18.5 minutes a corner, wakeup 15, power 15 and standby 2.6.
 
 Wake-up bench over its time limit on a loaded machine
    The wakeup bench at typical, which takes about 22 CPU-minutes, did not finish within

@@ -37,13 +37,13 @@ Rows that are not met, and figures not yet measured, stand in signoff/pending.
 
 | Row | Limit | Typical | Slow, cold | Fast, hot | Run |
 |---|---|---|---|---|---|
-| Function: residue-corrected mu against the model fed with the same corner's block figures | at most 0.001 | 3.8e-5 | 8.9e-5 | 1.0e-5 | conversion bench, `signoff sim` at each corner, extracted core |
-| Decisions against the sign of the integrator output (of 127), output range | 0 | 0, -0.16 to +0.17 V | 0 | 0 | same runs |
+| Function: residue-corrected mu against the model fed with the same corner's block figures | at most 0.001 | 4.5e-5 | 9.5e-5 | 1.2e-5 | conversion bench, `signoff sim` at each corner, extracted core |
+| Decisions against the sign of the integrator output (of 127), output range | 0 | 0, -0.16 to +0.17 V | 0, -0.18 to +0.13 V | 0, -0.13 to +0.21 V | same runs |
 | Ratio: DEM-averaged current ratio, 10 mismatch samples | 4.9975 to 5.0025 | 4.99996 to 5.00019 | 4.99995 to 5.00032 | 4.99996 to 5.00011 | `signoff run signoff/core.toml`, extracted core |
 | Off-switch leakage, share of the unit current | at most 0.005 % | | | 3.0e-5 % | `signoff run signoff/core.toml`, extracted core |
-| Standby current, en low, clock running | at most 2 uA | | | 0.43 uA | standby bench, schematic |
+| Standby current, en low, clock running | at most 2 uA | | | 0.43 uA | standby bench, `signoff sim` at each corner, extracted core |
 | Wake-up, en to the first valid decision, kit-cell controller | at most 20 us | 12.0 us | 12.0 us | 12.0 us | wakeup bench, `signoff sim` at each corner, extracted core |
-| Converting current, kit-cell controller | at most 70 uA | 36.9 uA | | | power bench, `signoff sim`, extracted core |
+| Converting current, kit-cell controller, four cycles | at most 70 uA | 36.8 uA | | | power bench, `signoff sim` at each corner, extracted core |
 | Bias start-up error, supply ramp and en | -2 to 2 % | -0.00005 % | 0.00005 % | -0.0007 % | startup bench, schematic |
 | OTA loop phase margin, worst configuration | at least 60 deg | 94.3 | 103.2 | 89.5 | stability bench, `signoff sim`, schematic |
 | CMFB phase margin | at least 45 deg | 91.4 | 95.3 | 89.7 | same runs |
@@ -56,15 +56,15 @@ Rows that are not met, and figures not yet measured, stand in signoff/pending.
 | Front end alone after trim at 30 C, ideal integrator, -40 to 100 C | at most 1.5 C | 0.37 C | 0.34 C | 0.46 C | same runs, model |
 | Inaccuracy after trim at 30 C, 30 mismatch samples, mean + 3 sigma | at most 1.5 C | 1.257 C | 1.108 C | 1.305 C | accuracy bench, `make accuracy` (outside CI, so pending), model fed by the schematic and extracted core, doc/accuracy.rst |
 | Inaccuracy, stretch | at most 0.5 C | 1.257 C | 1.108 C | 1.305 C | same runs |
-| Supply sensitivity (stretch) | at most 0.2 C/V | not built (pending) | | | |
+| Supply sensitivity (stretch), change of the reading from 1.7 to 1.9 V | at most 0.2 C/V | 0.56 C/V | 0.47 C/V | 0.74 C/V | supply bench, `signoff sim` at each corner, model fed by the front end's schematic and extracted core, ideal integrator (missed, pending); 0.40, 0.13 and 0.33 C/V with the integrator fitted at each supply, `make supply-integrator` |
 
 Area of the drawn core: units 4136.5 um2, pnp_pair 295.6 um2 (`signoff run signoff/core.toml`).
 The crossing corners (supply against process, passives against transistors) and the mismatch
 runs of the whole circuit, the comparator and the integrator are in doc/crossings.rst, with their
 misses.
 
-The typical conversion reads mu = 0.50359 (64 ones in 128 cycles, residue-corrected) against
-0.50355 from the model. The fixed read-out line (model/mastif_model/fixed_line.py) turns it into
+The typical conversion reads mu = 0.50360 (64 ones in 128 cycles, residue-corrected) against
+0.50356 from the model. The fixed read-out line (model/mastif_model/fixed_line.py) turns it into
 27.0 C at 27 C, at code 8 before trim. The model's bits equal
 the circuit's in all 128 cycles at each corner, and the DEM pointer follows its rule in every
 cycle (dem_violations = 0).
@@ -90,7 +90,8 @@ Longer runs stay out of CI, and each writes its results and failures under build
 |---|---|---|
 | `make accuracy` | the accuracy bench at 30 mismatch samples a corner, about 3 CPU-minutes a run | doc/accuracy.rst |
 | `make crossings`, `make mismatch` | block benches at four crossing corners, mismatch runs at typical | doc/crossings.rst |
-| `make refine` | power and wakeup at typical with a ten times smaller step bound | doc/failures.rst |
+| `make refine` | power and wakeup at typical with a ten times smaller step bound, about 85 CPU-minutes | doc/failures.rst |
+| `make supply-integrator` | the supply bench with the integrator fitted at 1.7 and 1.9 V as well, at the three corners | doc/failures.rst |
 | `make readout-line` | the nominal part at typical, then the fixed read-out line from it | model/mastif_model/fixed_line.py |
 | `make flow` | the controller through the stock OpenROAD flow (CI runs it as the flow bench) | doc/flow.rst |
 
