@@ -308,6 +308,11 @@ CI over its time and CPU budget (closed)
    sixth of a percent of the 33.1 uA margin), standby 0.42796 against 0.42966 uA at fast_hot,
    and the function row 4.5e-5, 9.5e-5 and 1.2e-5 with every decision on the side of the
    output. The conversion took 18.5 minutes a corner, wakeup 15, power 15 and standby 2.6.
+   `.ci/run` on a fresh clone at 498c56b (empty HOME) then passed in 28.6 minutes with 158
+   CPU-minutes (156 user, 1.4 system): pytest 299 passed, core SIGNOFF PASS, mastif SIGNOFF OPEN
+   with only the pending inaccuracy row open, and the same figures as above. The conversions took
+   25 to 26.5 minutes each there, power 18, wakeup 15 to 16 and standby 3.7. A 2-core machine
+   would need about 80 minutes.
 
 Wake-up bench over its time limit on a loaded machine
    The wakeup bench at typical, which takes about 22 CPU-minutes, did not finish within
