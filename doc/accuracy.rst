@@ -2,7 +2,7 @@ Accuracy over mismatch
 ======================
 
 The inaccuracy row asks for the peak error from -40 to 100 C of a part trimmed once at 30 C, at
-mean + 3 sigma over 30 mismatch samples at each corner. We get it from the accuracy bench
+mean + 3 sigma over 30 mismatch samples at each corner. It comes from the accuracy bench
 (benches/accuracy.py), which simulates each sample's own blocks on transistors and hands their
 figures to the model (doc/model.rst), which runs the conversions cycle by cycle.
 

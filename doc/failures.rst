@@ -269,7 +269,7 @@ Integrator step error under mismatch (open, first attempt)
    capacitors, and has not been traced to one device yet.
 
    Second attempt, a search for the device. In typical sample 1 of the accuracy run (eps +0.0038
-   at 30 C, 16-cycle fit) we lengthened the low-Vt NMOS of the p2e switches from 0.15 to 0.5 um,
+   at 30 C, 16-cycle fit) the low-Vt NMOS of the p2e switches were lengthened from 0.15 to 0.5 um,
    then those of the p1e switches, to cut their off-state leakage while the held output sits
    across them in p1. eps stayed at +0.00384 and +0.00385, so neither switch's leakage is the
    cause. Changing their model to standard Vt gave -0.00013 and -0.00019, but that changes the

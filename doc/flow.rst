@@ -2,8 +2,8 @@ Controller layout flow
 ======================
 
 The conversion controller (rtl/mastif_ctrl.sv) is taken through the stock OpenROAD-flow-scripts
-flow on sky130hd, from the RTL to a routed and filled layout (6_final.odb). We then time the
-routed layout at a slow and a fast corner and count the violations the detailed router left.
+flow on sky130hd, from the RTL to a routed and filled layout (6_final.odb). The script then times
+the routed layout at a slow and a fast corner and counts the violations the detailed router left.
 The run is a bench of the sign-off configuration:
 
    signoff sim signoff/mastif.toml flow

@@ -3,8 +3,8 @@ Error and noise model
 
 The model in ``model/mastif_model`` follows the modulator cycle by cycle, with the front end's
 VBE and dVBE in each DEM state and the integrator's steps as the benches measure them. It runs
-thousands of conversions at once as numpy arrays, so we can sweep temperature, trim codes,
-mismatch samples and noise repeats in well under a second each.
+thousands of conversions at once as numpy arrays, so that a sweep of temperature, trim codes,
+mismatch samples and noise repeats takes well under a second each.
 
 Charge balance
 --------------
@@ -49,7 +49,7 @@ the loop's own density without quantization::
 
    mu = N1 / N + V[N] / (N (4 dVBE + VBE / 4))
 
-We use this residue-corrected mu wherever a figure must not carry the quantization, for example
+This residue-corrected mu is used wherever a figure must not carry the quantization, for example
 when the line is chosen or when two parts are compared.
 
 Front end and integrator over temperature
