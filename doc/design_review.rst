@@ -249,3 +249,15 @@ that mended them.
        that moves with the supply").
      - Supply bench (supply_sensitivity, stretch, every corner); `make supply-integrator` adds
        the integrator's share outside CI.
+   * - 22
+     - CMFB sensing pairs that turn mismatch into output conductance
+     - medium
+     - Under mismatch eps spans -0.0044 to +0.0041 per volt and the after-kind gains 0.993 to
+       1.007 (make mismatch, accuracy run), and the samples with the largest |eps| have the
+       largest errors after trim. With only the CMFB's mismatch turned off, eps is -0.0005 and
+       -0.0004 in the samples at +0.0038 and -0.0044 (doc/failures.rst, third attempt).
+     - Not mended yet. Larger sensing devices only halve eps; the planned fix is a CMFB whose
+       sensed current sets one node (the output sinks' gates), so that the pairs' mismatch moves
+       only the common mode.
+     - make mismatch (integrator eps at ten samples), make accuracy; the model takes each
+       sample's figures, so the accuracy row carries the error.

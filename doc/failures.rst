@@ -260,7 +260,7 @@ Co-simulation bridge with two thresholds
    skipped: 8 dem_violations in a 128-cycle run. in_low and in_high are now both vdd/2
    (tools/cosim_wrapper.py, with a test), and the runs show 0 violations.
 
-Integrator step error under mismatch (open, first attempt)
+Integrator step error under mismatch (open, cause found in the third attempt)
    Under mismatch at typical eps ranges from -0.0041 to +0.0039 per volt over ten samples (9 of
    them outside the +-0.001 aim) and the after-kind gains from 0.9931 to 1.0065 (make mismatch,
    schematic), against -0.0004 and 0.9987 to 1.0003 without mismatch. The model takes the
@@ -276,6 +276,28 @@ Integrator step error under mismatch (open, first attempt)
    kit's mismatch draws of every later device, so it is a different sample and proves nothing.
    The accuracy run shows what the spread costs: at typical the samples with the largest |eps|
    have the largest errors after trim (doc/accuracy.rst).
+
+   Third attempt, the block. The kit's mismatch was turned off one block at a time by a line
+   `.param MC_MM_SWITCH=0` inside that block's subcircuit, in copies of the netlist of typical
+   sample 1 of the accuracy run, each run with the accuracy bench's integrator settings at 30 C
+   (16 cycles, trtol = 7, 10 ns). Every device still draws its random number, so the other blocks
+   keep their draws (`show m : delvto` before and after: only the block's devices changed, to 0).
+   Sample 1 gives eps +0.00382 as in the accuracy run. With the CMFB's mismatch off it gives
+   -0.00053 and gains of 0.9965 to 1.0001; with that of the OTA's amplifier, the switched-capacitor
+   network, the comparator, the phase generator or the front end off it stays between +0.0035 and
+   +0.0039, and with every modulator block off it is -0.00041. In sample 16 (eps -0.00436) the
+   CMFB alone again brings it to -0.00040. The CMFB's sensing devices (M19 and M20 gated by outp,
+   M23 and M24 by outn, nfet_01v8_lvt 0.5/4 um) each sink current from one fold, and a pair's
+   mismatch makes the difference between the currents taken from foldp and foldn follow the
+   differential output: a conductance across the output that adds to or takes from the folded
+   cascode's own, so it moves the OTA's gain, which shows as eps and as the after-kind gains.
+   Larger sensing and reference devices were tried on the same two samples: 1/8 um halves eps
+   (+0.0018 and -0.0024), 2/8 um gives +0.0032 and -0.0030, so sizing alone does not reach the
+   aim. The fix to try is a CMFB whose sensed current sets a single node, the sum of the sensing
+   currents into a diode that drives the gates of the output sinks M13 and M14, so that the pairs'
+   mismatch moves only the common mode. It changes the CMFB loop and the OTA's bias, so it waits
+   for a change of the core with its stability, corner, mismatch and accuracy runs. The runs were
+   made by a script outside the repository (integrator_figures called on the edited copies).
 
 CI over its time and CPU budget (closed)
    .ci/run on a fresh clone at 8d2e9b2 passed (core SIGNOFF PASS, mastif SIGNOFF OPEN with only
