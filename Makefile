@@ -233,3 +233,8 @@ clean:
 # committed with its generator
 benches/edge_steps.spice: tools/edge_steps.py
 	python3 tools/edge_steps.py $@ --spacing 0.5n 35:100 512:545
+
+# breakpoints through the comparator bench's strobe (5 to 12 ns after the clock edge at the
+# sign-off corners) and its regeneration; committed with its generator
+benches/strobe_steps.spice: tools/edge_steps.py
+	python3 tools/edge_steps.py $@ --spacing 0.02n 3:30

@@ -42,8 +42,11 @@ Xctrl vdd vdd vdd cmp vdd vss vss vdd vdd ctrl_out sky130_fd_sc_hd__o311a_1
 
 * Regeneration needs trtol = 1 and a step bound. With 2 ns steps a 1 mV decision at typical
 * flipped when only a supply source was added; at 0.02 ns every sign stays and the slowest
-* decision moves by under 0.1 ns.
+* decision moves by under 0.1 ns. With the 0.2 ns bound alone the four 1 mV decisions went wrong
+* at fast_hot_1v7 and all were right at 0.02 ns, so breakpoints every 20 ps run from 3 to 30 ns
+* after each clock edge, through the strobe (5 to 12 ns at the corners) and the regeneration.
 .options trtol=1
+.include $ROOT/benches/strobe_steps.spice
 .tran {tmax/2} 21.6u 0 {tmax}
 .save i(vdda) v(vdd) v(outp) v(outn) v(strobe) v(cmp) v(xcmp.s1) v(xcmp.s2)
 

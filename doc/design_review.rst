@@ -170,8 +170,9 @@ that mended them.
        comparator alone decided +-20 and +-50 mV wrongly. The kit-cell controller's wake counter
        lost and gained counts.
      - trtol = 1 in every deck with logic or the comparator; 5 ns bound in the conversion deck,
-       0.2 ns in the comparator deck, breakpoints every 0.5 ns through the p1 edges in the power
-       and wakeup decks. A short deck of the controller showed the lost counts numerical.
+       0.2 ns and breakpoints every 20 ps through the strobe in the comparator deck, breakpoints
+       every 0.5 ns through the p1 edges in the power and wakeup decks. A short deck of the
+       controller showed the lost counts numerical.
      - Conversion bench prints wrong_decisions and decisions_against_sign (0 at every corner);
        comparator bench, +-1 to +-50 mV after a decision of each sign, at every corner; the
        step-refinement runs of doc/failures.rst ("Time steps too long ...").

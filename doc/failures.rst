@@ -87,6 +87,18 @@ Comparator wrong at 1 mV at fast_hot (numerical)
    0.41 ns at typical, slow_cold and fast_hot); a run at 0.02 ns gives the same signs and moves
    the slowest decision by under 0.1 ns (comparator bench, schematic). The cell is unchanged.
 
+   At the crossing corner fast_hot_1v7 (ff, 100 C, 1.7 V) the 0.2 ns bound was not enough: make
+   crossings gave the four 1 mV decisions the wrong sign. The same deck with a 0.02 ns bound
+   (`signoff sim sweeps/crossings.toml comparator --corner fast_hot_1v7 --samples 0 --at
+   tmax=0.02n`) decided all 21 rightly, so the miss was numerical. The deck now adds breakpoints
+   every 20 ps from 3 to 30 ns after each clock edge (benches/strobe_steps.spice, made by
+   tools/edge_steps.py), through the strobe, which rises 5 to 12 ns after the edge, and the
+   regeneration. With them every decision is right at the three sign-off corners and the four
+   crossing corners (slowest 0.60, 1.18 and 0.44 ns at typical, slow_cold and fast_hot, 0.59 ns at
+   fast_hot_1v7; `signoff sim` of each configuration), and a run takes about 130 s against 50.
+   The crossing table (doc/crossings.rst) is from the make crossings run before this change. The
+   mismatch samples at typical still give 4 to 6 wrong decisions each (next note).
+
 Comparator offset under mismatch (open)
    Under mismatch at typical, 4 to 6 of the 21 decisions of each of ten samples go wrong
    (make mismatch, schematic). In each sample the wrong ones all have one sign and are the same

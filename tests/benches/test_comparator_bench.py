@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-BENCH = Path(__file__).resolve().parents[2] / "benches" / "comparator.sp"
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "benches" / "comparator.sp"
 
 
 
@@ -71,6 +72,8 @@ def run_bench(tmp_path, delay_plus="5n", delay_minus="5n", offset="0", swap=Fals
               kick="0", tmax="0.1n", edit=None):
     text = BENCH.read_text()
     text = re.sub(r"^\.include .*sky130_fd_sc_hd\.spice$", "", text, flags=re.M)
+    # the strobe's breakpoint comb, as signoff resolves $ROOT
+    text = text.replace("$ROOT", str(ROOT))
     assert ".param vcm={vdd/2} tmax=0.2n" in text
     text = text.replace(".param vcm={vdd/2} tmax=0.2n", f".param vcm={{vdd/2}} tmax={tmax}")
     if swap:

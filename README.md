@@ -47,7 +47,7 @@ Rows that are not met, and figures not yet measured, stand in signoff/pending.
 | Bias start-up error, supply ramp and en | -2 to 2 % | -0.00005 % | 0.00005 % | -0.0007 % | startup bench, schematic |
 | OTA loop phase margin, worst configuration | at least 60 deg | 94.3 | 103.2 | 89.5 | stability bench, `signoff sim`, schematic |
 | CMFB phase margin | at least 45 deg | 91.4 | 95.3 | 89.7 | same runs |
-| Comparator: decisions from +-1 to +-50 mV after each sign, wrong / slowest | 0 wrong, at most 100 ns | 0, 0.55 ns | 0, 1.11 ns | 0, 0.41 ns | comparator bench, `signoff sim`, schematic |
+| Comparator: decisions from +-1 to +-50 mV after each sign, wrong / slowest | 0 wrong, at most 100 ns | 0, 0.60 ns | 0, 1.18 ns | 0, 0.44 ns | comparator bench, `signoff sim` at each corner, schematic; 0 wrong at the four crossing corners too (doc/failures.rst) |
 | Integrator: after-kind step gains, eps per volt of held output | (aim: within 0.1 %, 0.001/V) | 0.99875 to 1.0003, -0.00041 | 0.99863 to 1.0028, -0.00029 | 0.99883 to 0.99957, -0.00061 | integrator bench, `signoff sim`, extracted core |
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus testbench |
 | Controller layout: worst setup and hold slack, routed, 5 % derate (ss at -40 C and 1.60 V, ff at 100 C and 1.95 V) | at least 0 ns, at least 0 ns | | 297.7 ns, 0.172 ns | 299.3 ns, 0.145 ns | flow bench (stock OpenROAD flow), `signoff sim`, doc/flow.rst |
