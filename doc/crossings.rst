@@ -17,7 +17,7 @@ The sign-off corners pair the slow process with the cold end and the low supply,
 
 The figures come from ``signoff sim`` on the configuration ``sweeps/crossings.toml``, which CI does not run, and are made with ``make crossings`` and ``make mismatch``. They come from the schematic for every block except pnp_pair and units, which are simulated as extracted layout (capacitance only).
 
-Runs made at commits ``3af08608bd6f``, ``3c23ae54b632``, ``3c23ae54b632-dirty``, ``6338412daa3e`` (with uncommitted changes).
+Runs made at commit ``d2fa0a228689``.
 
 A cell that shows MISSED is outside its limit. A testbench that crashed, or printed no value for a figure, shows as such, and so does a run that was not made.
 
@@ -69,29 +69,29 @@ Each cell is the nominal value at that corner. The ratio row is drawn under mism
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
 | stability  | cmfb_pm_deg            | 94.477                       | 90.666                       | 97.326                       | 89.389                       | at least 45 deg  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| comparator | vdiff                  | -0.00099999                  | -0.001                       | -0.001                       | -0.001                       |                  |
+| comparator | vdiff                  | -0.001                       | -0.00099999                  | -0.001                       | -0.001                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| comparator | vc                     | 1.7                          | -3.1386e-08                  | 1.6492e-08                   | 0.00030751                   |                  |
+| comparator | vc                     | 0.00022938                   | 1.5554e-08                   | 1.1901e-08                   | 0.00030756                   |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| comparator | v1                     | 0.00011176                   | 1.9                          | 1.7                          | 1.9                          |                  |
+| comparator | v1                     | 1.7                          | 1.9                          | 1.7                          | 1.9                          |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| comparator | v2                     | 1.7                          | 1.3498e-06                   | 7.8403e-07                   | 0.00014752                   |                  |
+| comparator | v2                     | 0.00011155                   | 9.6097e-09                   | 5.7914e-09                   | 0.00014821                   |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| comparator | ts                     | 1.7007e-05                   | 2.1008e-05                   | 2.1009e-05                   | 2.1006e-05                   |                  |
+| comparator | ts                     | 2.1007e-05                   | 2.1008e-05                   | 2.1009e-05                   | 2.1006e-05                   |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| comparator | tset                   | 1.7007e-05                   | 2.1008e-05                   | 2.101e-05                    | 2.1007e-05                   |                  |
+| comparator | tset                   | 2.1007e-05                   | 2.1008e-05                   | 2.101e-05                    | 2.1007e-05                   |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| comparator | tc                     | 1.6007e-05                   | 2.0008e-05                   | 2.001e-05                    | 2.0007e-05                   |                  |
+| comparator | tc                     | 2.0007e-05                   | 2.0008e-05                   | 2.0011e-05                   | 2.0007e-05                   |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| comparator | wrong_decisions        | 4 MISSED                     | 0                            | 0                            | 0                            | at most 0        |
+| comparator | wrong_decisions        | 0                            | 0                            | 0                            | 0                            | at most 0        |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| comparator | t_decide_ns            | 0.55                         | 0.61                         | 1.14                         | 0.42                         | at most 100 ns   |
+| comparator | t_decide_ns            | 0.59                         | 0.65                         | 1.18                         | 0.45                         | at most 100 ns   |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| comparator | t_decide_1mv_ns        | 0                            | 0.61                         | 1.14                         | 0.42                         |                  |
+| comparator | t_decide_1mv_ns        | 0.59                         | 0.65                         | 1.18                         | 0.45                         |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| comparator | kick_mv                | 1.6536                       | 1.0399                       | 1.1992                       | 1.4645                       |                  |
+| comparator | kick_mv                | 1.6659                       | 1.0298                       | 1.2283                       | 1.4714                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| comparator | idd_ua                 | 0.27751                      | 0.053419                     | 0.04616                      | 0.38096                      |                  |
+| comparator | idd_ua                 | 0.27827                      | 0.053637                     | 0.046315                     | 0.38377                      |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
 | integrator | cycles_dvbe_after_dvbe | 5                            | 16                           | 16                           | 5                            |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
@@ -131,7 +131,7 @@ Each cell is the nominal value at that corner. The ratio row is drawn under mism
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
 | wakeup     | t_decide               | 1.3001e-05                   | 1.3001e-05                   | 1.3001e-05                   | 1.3001e-05                   |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| wakeup     | t_bias_us              | 2.004                        | 2.0308                       | 1.8952                       | 2.1912                       |                  |
+| wakeup     | t_bias_us              | 2.0034                       | 2.0308                       | 1.8978                       | 2.1951                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
 | wakeup     | t_wake_us              | 12.001                       | 12.001                       | 12.002                       | 12.001                       | at most 20 us    |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
@@ -141,25 +141,25 @@ Mismatch at the typical corner
 
 Samples use signoff's fixed mismatch seeds. The worst sample is the one nearest to, or furthest outside, its limit. The integrator's gains have no limit, so their range is given.
 
-+------------+----------------------+-----------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
-| Bench      | Figure               | Nominal   | Sample 1   | Sample 2   | Sample 3   | Sample 4 | Sample 5  | Sample 6 | Sample 7 | Sample 8  | Sample 9 | Sample 10 | Worst             | Limit           |
-+============+======================+===========+============+============+============+==========+===========+==========+==========+===========+==========+===========+===================+=================+
-| conversion | mu_error             | 3.795e-05 | 4.1349e-05 | 0.00014674 | 5.7368e-05 |          |           |          |          |           |          |           | 0.00014674        | at most 0.001   |
-+------------+----------------------+-----------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
-| conversion | wrong_decisions      | 0         | 0          | 6          | 0          |          |           |          |          |           |          |           | 6 MISSED          | at most 0       |
-+------------+----------------------+-----------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
-| comparator | wrong_decisions      | 0         | 6          | 6          | 4          | 6        | 6         | 6        | 6        | 4         | 4        | 6         | 6 MISSED          | at most 0       |
-+------------+----------------------+-----------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
-| integrator | eps_per_v            |           | 0.003909   | -0.003565  | -0.00055   | -0.00104 | -0.002863 | 0.001894 | 0.001018 | -0.004057 | 0.0016   | 0.001376  | -0.004057 MISSED  | -0.001 to 0.001 |
-+------------+----------------------+-----------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
-| integrator | gain_dvbe_after_dvbe |           | 1.0045     | 0.99505    | 0.9996     | 0.99878  | 0.99606   | 1.0008   | 1.001    | 0.9949    | 1.0022   | 1.0005    | 0.9949 to 1.0045  |                 |
-+------------+----------------------+-----------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
-| integrator | gain_dvbe_after_vbe  |           | 1.0055     | 0.9962     | 1.0004     | 0.99996  | 0.99709   | 1.0021   | 1.0023   | 0.9961    | 1.0038   | 1.0022    | 0.9961 to 1.0055  |                 |
-+------------+----------------------+-----------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
-| integrator | gain_vbe_after_dvbe  |           | 1.0065     | 0.99567    | 0.9985     | 0.9987   | 0.99626   | 1.0042   | 1.0022   | 0.99475   | 1.0022   | 1.0019    | 0.99475 to 1.0065 |                 |
-+------------+----------------------+-----------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
-| integrator | gain_vbe_after_vbe   |           | 1.0053     | 0.9947     | 0.99696    | 0.99767  | 0.99511   | 1.0033   | 1.0011   | 0.9931    | 1.0019   | 1.0019    | 0.9931 to 1.0053  |                 |
-+------------+----------------------+-----------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
++------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
+| Bench      | Figure               | Nominal    | Sample 1   | Sample 2   | Sample 3   | Sample 4 | Sample 5  | Sample 6 | Sample 7 | Sample 8  | Sample 9 | Sample 10 | Worst             | Limit           |
++============+======================+============+============+============+============+==========+===========+==========+==========+===========+==========+===========+===================+=================+
+| conversion | mu_error             | 4.4909e-05 | 2.3585e-05 | 0.00011192 | 6.5702e-05 |          |           |          |          |           |          |           | 0.00011192        | at most 0.001   |
++------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
+| conversion | wrong_decisions      | 0          | 0          | 6          | 0          |          |           |          |          |           |          |           | 6 MISSED          | at most 0       |
++------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
+| comparator | wrong_decisions      | 0          | 6          | 6          | 4          | 6        | 6         | 6        | 6        | 4         | 4        | 6         | 6 MISSED          | at most 0       |
++------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
+| integrator | eps_per_v            |            | 0.003909   | -0.003565  | -0.00055   | -0.00104 | -0.002863 | 0.001894 | 0.001018 | -0.004057 | 0.0016   | 0.001376  | -0.004057 MISSED  | -0.001 to 0.001 |
++------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
+| integrator | gain_dvbe_after_dvbe |            | 1.0045     | 0.99505    | 0.9996     | 0.99878  | 0.99606   | 1.0008   | 1.001    | 0.9949    | 1.0022   | 1.0005    | 0.9949 to 1.0045  |                 |
++------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
+| integrator | gain_dvbe_after_vbe  |            | 1.0055     | 0.9962     | 1.0004     | 0.99996  | 0.99709   | 1.0021   | 1.0023   | 0.9961    | 1.0038   | 1.0022    | 0.9961 to 1.0055  |                 |
++------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
+| integrator | gain_vbe_after_dvbe  |            | 1.0065     | 0.99567    | 0.9985     | 0.9987   | 0.99626   | 1.0042   | 1.0022   | 0.99475   | 1.0022   | 1.0019    | 0.99475 to 1.0065 |                 |
++------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
+| integrator | gain_vbe_after_vbe   |            | 1.0053     | 0.9947     | 0.99696    | 0.99767  | 0.99511   | 1.0033   | 1.0011   | 0.9931    | 1.0019   | 1.0019    | 0.9931 to 1.0053  |                 |
++------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
 
 Run times
 ---------
@@ -169,59 +169,59 @@ Wall and CPU time of each ``signoff sim`` call, one core each, two at a time.
 +--------------------------------+------+----------+---------+
 | Run                            | Exit | Wall (s) | CPU (s) |
 +================================+======+==========+=========+
-| startup at fast_hot_1v7        | 0    | 3        | 3       |
+| startup at fast_hot_1v7        | 0    | 7        | 7       |
 +--------------------------------+------+----------+---------+
-| startup at slow_cold_1v9       | 0    | 3        | 3       |
+| startup at slow_cold_1v9       | 0    | 9        | 7       |
 +--------------------------------+------+----------+---------+
-| startup at slow_mos_fast_rc    | 0    | 3        | 3       |
+| startup at slow_mos_fast_rc    | 0    | 9        | 8       |
 +--------------------------------+------+----------+---------+
-| startup at fast_mos_slow_rc    | 0    | 3        | 3       |
+| startup at fast_mos_slow_rc    | 0    | 8        | 8       |
 +--------------------------------+------+----------+---------+
-| stability at fast_hot_1v7      | 0    | 12       | 11      |
+| stability at fast_hot_1v7      | 0    | 28       | 22      |
 +--------------------------------+------+----------+---------+
-| stability at slow_cold_1v9     | 0    | 12       | 11      |
+| stability at slow_cold_1v9     | 0    | 35       | 28      |
 +--------------------------------+------+----------+---------+
-| stability at slow_mos_fast_rc  | 0    | 12       | 11      |
+| stability at slow_mos_fast_rc  | 0    | 31       | 23      |
 +--------------------------------+------+----------+---------+
-| stability at fast_mos_slow_rc  | 0    | 14       | 12      |
+| stability at fast_mos_slow_rc  | 0    | 32       | 25      |
 +--------------------------------+------+----------+---------+
-| comparator at fast_hot_1v7     | 1    | 35       | 32      |
+| comparator at fast_hot_1v7     | 0    | 156      | 126     |
 +--------------------------------+------+----------+---------+
-| comparator at slow_cold_1v9    | 0    | 35       | 32      |
+| comparator at slow_cold_1v9    | 0    | 165      | 128     |
 +--------------------------------+------+----------+---------+
-| comparator at slow_mos_fast_rc | 0    | 35       | 31      |
+| comparator at slow_mos_fast_rc | 0    | 171      | 130     |
 +--------------------------------+------+----------+---------+
-| comparator at fast_mos_slow_rc | 0    | 35       | 32      |
+| comparator at fast_mos_slow_rc | 0    | 162      | 129     |
 +--------------------------------+------+----------+---------+
-| integrator at fast_hot_1v7     | 0    | 279      | 278     |
+| integrator at fast_hot_1v7     | 0    | 727      | 621     |
 +--------------------------------+------+----------+---------+
-| integrator at slow_cold_1v9    | 0    | 274      | 273     |
+| integrator at slow_cold_1v9    | 0    | 754      | 642     |
 +--------------------------------+------+----------+---------+
-| integrator at slow_mos_fast_rc | 0    | 321      | 320     |
+| integrator at slow_mos_fast_rc | 0    | 727      | 620     |
 +--------------------------------+------+----------+---------+
-| integrator at fast_mos_slow_rc | 0    | 292      | 292     |
+| integrator at fast_mos_slow_rc | 0    | 717      | 620     |
 +--------------------------------+------+----------+---------+
-| ratio at fast_hot_1v7          | 0    | 11       | 11      |
+| ratio at fast_hot_1v7          | 0    | 34       | 33      |
 +--------------------------------+------+----------+---------+
-| ratio at slow_cold_1v9         | 0    | 12       | 11      |
+| ratio at slow_cold_1v9         | 0    | 32       | 31      |
 +--------------------------------+------+----------+---------+
-| ratio at slow_mos_fast_rc      | 0    | 11       | 11      |
+| ratio at slow_mos_fast_rc      | 0    | 32       | 31      |
 +--------------------------------+------+----------+---------+
-| ratio at fast_mos_slow_rc      | 0    | 11       | 11      |
+| ratio at fast_mos_slow_rc      | 0    | 32       | 31      |
 +--------------------------------+------+----------+---------+
-| wakeup at fast_hot_1v7         | 0    | 1423     | 1425    |
+| wakeup at fast_hot_1v7         | 0    | 879      | 875     |
 +--------------------------------+------+----------+---------+
-| wakeup at slow_cold_1v9        | 0    | 1502     | 1504    |
+| wakeup at slow_cold_1v9        | 0    | 937      | 936     |
 +--------------------------------+------+----------+---------+
-| wakeup at slow_mos_fast_rc     | 0    | 1391     | 1393    |
+| wakeup at slow_mos_fast_rc     | 0    | 894      | 890     |
 +--------------------------------+------+----------+---------+
-| wakeup at fast_mos_slow_rc     | 0    | 1527     | 1530    |
+| wakeup at fast_mos_slow_rc     | 0    | 888      | 885     |
 +--------------------------------+------+----------+---------+
-| conversion mismatch            | 1    | 1996     | 3989    |
+| conversion mismatch            | 1    | 2942     | 5436    |
 +--------------------------------+------+----------+---------+
-| comparator mismatch            | 1    | 181      | 331     |
+| comparator mismatch            | 1    | 837      | 1234    |
 +--------------------------------+------+----------+---------+
-| integrator mismatch            | 1    | 1318     | 2619    |
+| integrator mismatch            | 1    | 3078     | 5852    |
 +--------------------------------+------+----------+---------+
 
 This file is generated by ``tools/sweep_table.py`` (``make sweep-table``).

@@ -96,7 +96,7 @@ Comparator wrong at 1 mV at fast_hot (numerical)
    regeneration. With them every decision is right at the three sign-off corners and the four
    crossing corners (slowest 0.60, 1.18 and 0.44 ns at typical, slow_cold and fast_hot, 0.59 ns at
    fast_hot_1v7; `signoff sim` of each configuration), and a run takes about 130 s against 50.
-   The crossing table (doc/crossings.rst) is from the make crossings run before this change. The
+   make crossings and make mismatch at d2fa0a2 made the present table of doc/crossings.rst. The
    mismatch samples at typical still give 4 to 6 wrong decisions each (next note).
 
 Comparator offset under mismatch (open)
