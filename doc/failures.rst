@@ -311,7 +311,7 @@ Integrator step error under mismatch (open, cause found in the third attempt)
    for a change of the core with its stability, corner, mismatch and accuracy runs. The runs were
    made by a script outside the repository (integrator_figures called on the edited copies).
 
-CI over its time and CPU budget (closed)
+CI over its time and CPU budget (CPU met; the 30-minute aim open)
    .ci/run on a fresh clone at 8d2e9b2 passed (core SIGNOFF PASS, mastif SIGNOFF OPEN with only
    the inaccuracy row open) but took 43.7 minutes and 286 CPU-minutes on 8 cores, against 29.9
    minutes and 189 CPU-minutes for 6eec937 on the machine used before; 3b3494c took 46.3 minutes
@@ -347,6 +347,16 @@ CI over its time and CPU budget (closed)
    with only the pending inaccuracy row open, and the same figures as above. The conversions took
    25 to 26.5 minutes each there, power 18, wakeup 15 to 16 and standby 3.7. A 2-core machine
    would need about 80 minutes.
+
+   A second fresh-clone run, at c9f7e3c, after the comparator deck gained its strobe breakpoints
+   (about 75 s more a corner) and the pytest cases of the supply bench, passed with the same
+   figures in 33.7 minutes and 184 CPU-minutes (181.9 user, 1.5 system). Every long run was
+   slower than at 498c56b, the unchanged ones too (conversion 28 to 31 minutes, power 20, wakeup
+   18, against 25 to 26.5, 18 and 15), so the machine was slower in that run. The CPU budget holds
+   in both runs; the 30-minute aim held in the first only, and stays open in signoff/pending. The
+   conversion bench is the critical path, its own integrator run (about 5 minutes) and its
+   transient one after the other; running the two side by side, or a shorter transient, is the
+   next cut.
 
 Wake-up bench over its time limit on a loaded machine
    The wakeup bench at typical, which takes about 22 CPU-minutes, did not finish within
