@@ -194,8 +194,9 @@ Time steps too long for the comparator and the phase edges
    With 2 ns steps and trtol = 7, 37 of 127 decisions at typical went against the sign of the
    integrator output (one at +0.20 V) and at fast_hot the output climbed to +1.06 V. The
    conversion deck now runs with trtol = 1 and a 5 ns step bound (2 ns until the CI budget was
-   cut, see "CI over its time and CPU budget"); the comparator deck with trtol = 1 and 0.2 ns; the
-   power and wakeup decks with trtol = 1, 5 ns and breakpoints through the p1 edges.
+   cut, see "CI over its time and CPU budget"); the comparator deck with trtol = 1, 0.2 ns and
+   breakpoints every 20 ps through the strobe ("Comparator wrong at 1 mV at fast_hot"); the power
+   and wakeup decks with trtol = 1, 5 ns and breakpoints through the p1 edges.
 
    Step refinement at typical. With a 2 ns bound, the conversion bench with a 0.2 ns bound in
    place of 2 ns gave mu_rc 0.503620 against 0.503590 and mu_error 5.4e-5 against 3.8e-5 (a move
