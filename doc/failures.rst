@@ -46,7 +46,8 @@ Reading that moves with the supply (open, stretch row, no attempt yet)
    at each corner, extracted core, schematic elsewhere). From 1.7 to 1.9 V the small emitter's
    VBE rises by 0.52 to 0.56 mV while dVBE moves by under 6 uV, so the unit current rises by about
    10 % per volt and the ratio holds. With the integrator fitted at each supply as well (`make
-   supply-integrator`, 32-cycle runs at trtol = 1) the figures are -0.40, -0.13 and -0.33 C/V:
+   supply-integrator` on the working tree just before it was committed as a33b5a8, 32-cycle runs
+   at trtol = 1) the figures are -0.40, -0.13 and -0.33 C/V:
    the integrator's gains and eps move with the supply too (eps -0.0015 per volt at 1.7 V against
    -0.0006 at 1.9 V at fast_hot) and take back part of the front end's share. The likely cause is the beta
    multiplier: its PMOS mirror is cascoded, but its NMOS pair is not, and the drain of MN2 sits at
@@ -217,7 +218,8 @@ Time steps too long for the comparator and the phase edges
    against a tenth of the 33.1 uA margin) and the wakeup bench 12.0012 us at both bounds, with
    t_bias 2.0367 against 2.0368 us (schematic with the extracted core). On a machine shared with
    other runs the 0.5 ns runs took 72 and 74 minutes against 39 and 46 at 5 ns.
-   `make refine` again with the decks of CI now (15 and 17.5 us, four cycles of current, KLU) gave
+   `make refine` again with the decks of CI now (15 and 17.5 us, four cycles of current, KLU; run on
+   the working tree just before it was committed as 498c56b) gave
    36.8455 uA at 0.5 ns against 36.8439 uA at 5 ns (a move of 0.0016 uA) and the wakeup bench
    12.0012 us and t_bias 2.0368 us at both bounds (typical, schematic with the extracted core).
    The 0.5 ns runs took 29 and 26 CPU-minutes against 16 and 14 at 5 ns, with the trtol check of
