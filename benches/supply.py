@@ -83,6 +83,7 @@ def main():
     print(f"slope_c_per_v = {slope:.4f}")
     print(f"sensitivity_c_per_v = {abs(slope):.4f}")
 
+
 if __name__ == "__main__":
     try:
         main()
