@@ -356,7 +356,9 @@ CI over its time and CPU budget (CPU met; the 30-minute aim open)
    figures in 33.7 minutes and 184 CPU-minutes (181.9 user, 1.5 system). Every long run was
    slower than at 498c56b, the unchanged ones too (conversion 28 to 31 minutes, power 20, wakeup
    18, against 25 to 26.5, 18 and 15), so the machine was slower in that run. The CPU budget holds
-   in both runs; the 30-minute aim held in the first only, and stays open in signoff/pending. The
+   in both runs; the 30-minute aim held in the first only, and stays open in signoff/pending. A
+   third run, at c71aac3 (a blank line in benches/supply.py on top of documentation), took 32.0
+   minutes and 177 CPU-minutes with the same figures. The
    conversion bench is the critical path, its own integrator run (about 5 minutes) and its
    transient one after the other; running the two side by side, or a shorter transient, is the
    next cut.
