@@ -2,6 +2,7 @@
 """Whole-circuit conversion against the model at one corner."""
 
 import argparse
+import concurrent.futures
 import os
 import subprocess
 import sys
@@ -91,9 +92,18 @@ def main():
     work = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # block figures of this corner
+    # block figures of this corner; the integrator's own run goes on beside the whole-circuit run,
+    # which does not depend on it, so that the bench takes the time of the longer of the two
     vbe, dvbe = frontend_states(header, netlist, work)
-    gains, summary = integrator_figures(header, netlist, work, vdd, vbe, dvbe, cycles=INTEGRATOR_CYCLES)
+    data = os.path.join(work, "conversion.data")
+    deck = os.path.join(work, "conversion.sp")
+    with open(deck, "w") as handle:
+        handle.write(conversion_deck(header, netlist, CYCLES + WAKE_US, arguments.max_step_ns, data))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        fit = pool.submit(integrator_figures, header, netlist, work, vdd, vbe, dvbe, cycles=INTEGRATOR_CYCLES)
+        whole = pool.submit(run_ngspice, deck, os.path.join(work, "conversion.log"), timeout_s=3600)
+        gains, summary = fit.result()
+        text = whole.result()
     figures = LoopFigures(vbe=tuple(vbe), dvbe=tuple(dvbe), **gains)
 
     # model of the same run
@@ -107,11 +117,6 @@ def main():
                                          long_dvbe + long_vbe)
 
     # whole circuit
-    data = os.path.join(work, "conversion.data")
-    deck = os.path.join(work, "conversion.sp")
-    with open(deck, "w") as handle:
-        handle.write(conversion_deck(header, netlist, CYCLES + WAKE_US, arguments.max_step_ns, data))
-    text = run_ngspice(deck, os.path.join(work, "conversion.log"), timeout_s=3600)
     printed_values(text, ["conversion_done"])
     reversals, reversal_max = shim_reversals(text)
     time, (gck, bs, int_rst, output, strobe, *dem) = read_wrdata(data, 12)
