@@ -36,8 +36,8 @@ Xcmp vdd vss outp outn strobe cmp comparator
 Ccmp cmp vss 5f
 
 * a second integrator for the CMFB loop, its OTA as the two cells so that the loop can be opened
-Xamp vdd vss ibota2 sump2 sumn2 ob_p ob_n foldp foldn vbn ota_amp
-Xcmfb vdd vss vbn vcm2 senp senn foldp foldn ota_cmfb
+Xamp vdd vss ibota2 sump2 sumn2 ob_p ob_n vbn vcf ota_amp
+Xcmfb vdd vss vbn vcm2 senp senn vcf ota_cmfb
 Xnet2 vdd vss ea2 eb2 low bs low p1 p1e p2 p2e vsel0 low low low low low low low low low low low low low low low
 + sump2 sumn2 outp2 outn2 scnet
 Xcmp2 vdd vss outp2 outn2 strobe cmp2 comparator

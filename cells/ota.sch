@@ -20,9 +20,8 @@ C {lab_pin.sym} 120 370 0 0 {name=l12 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 120 390 0 0 {name=l13 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 410 0 0 {name=l14 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 120 430 0 0 {name=l15 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 120 450 0 0 {name=l16 sig_type=std_logic lab=foldp}
-C {lab_pin.sym} 120 470 0 0 {name=l17 sig_type=std_logic lab=foldn}
-C {lab_pin.sym} 120 490 0 0 {name=l18 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 120 450 0 0 {name=l16 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 120 470 0 0 {name=l17 sig_type=std_logic lab=vcf}
 T {amplifier} 150 250 0 0 0.20 0.20 {}
 C {cells/ota_cmfb.sym} 460 300 0 0 {name=X2}
 C {lab_pin.sym} 380 310 0 0 {name=l19 sig_type=std_logic lab=vdd}
@@ -31,8 +30,7 @@ C {lab_pin.sym} 380 350 0 0 {name=l21 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 380 370 0 0 {name=l22 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 380 390 0 0 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 380 410 0 0 {name=l24 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 380 430 0 0 {name=l25 sig_type=std_logic lab=foldp}
-C {lab_pin.sym} 380 450 0 0 {name=l26 sig_type=std_logic lab=foldn}
+C {lab_pin.sym} 380 430 0 0 {name=l25 sig_type=std_logic lab=vcf}
 T {CMFB, a separate cell so a testbench can open its loop} 400 250 0 0 0.20 0.20 {}
 T {wire loads} 200 1750 0 0 0.30 0.30 {}
 C {devices/parax_cap.sym} 720 300 0 0 {name=C10 gnd=vss value=5f m=1}

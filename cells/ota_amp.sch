@@ -11,9 +11,8 @@ C {iopin.sym} -200 220 0 0 {name=p4 lab=inp}
 C {iopin.sym} -200 260 0 0 {name=p5 lab=inn}
 C {iopin.sym} -200 300 0 0 {name=p6 lab=outp}
 C {iopin.sym} -200 340 0 0 {name=p7 lab=outn}
-C {iopin.sym} -200 380 0 0 {name=p8 lab=foldp}
-C {iopin.sym} -200 420 0 0 {name=p9 lab=foldn}
-C {iopin.sym} -200 460 0 0 {name=p10 lab=vbn}
+C {iopin.sym} -200 380 0 0 {name=p8 lab=vbn}
+C {iopin.sym} -200 420 0 0 {name=p9 lab=vcf}
 T {current sources in fingers W=4 L=4 of 0.5 uA} 200 150 0 0 0.30 0.30 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=M1 L=4 W=16 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 330 0 0 {name=l11 sig_type=std_logic lab=ibota}
@@ -51,18 +50,18 @@ C {lab_pin.sym} 1480 300 0 1 {name=l32 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1520 330 0 0 {name=l33 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1520 300 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {lvt, weak inversion: gm, headroom} 1440 345 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 300 0 0 {name=M7 L=4 W=44 nf=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 300 0 0 {name=M7 L=4 W=36 nf=9 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 330 0 0 {name=l35 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1740 300 0 1 {name=l36 sig_type=std_logic lab=ibota}
 C {lab_pin.sym} 1780 270 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 300 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {5.5 uA fold source} 1700 345 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 300 0 0 {name=M8 L=4 W=44 nf=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {4.5 uA fold source: 2.5 uA input half, 2 uA on} 1700 345 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 300 0 0 {name=M8 L=4 W=36 nf=9 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2040 330 0 0 {name=l39 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 2000 300 0 1 {name=l40 sig_type=std_logic lab=ibota}
 C {lab_pin.sym} 2040 270 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2040 300 0 0 {name=l42 sig_type=std_logic lab=vdd}
-T {5.5 uA fold source} 1960 345 0 0 0.20 0.20 {}
+T {4.5 uA fold source: 2.5 uA input half, 2 uA on} 1960 345 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 520 0 0 {name=M9 L=2 W=16 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 550 0 0 {name=l43 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 180 520 0 1 {name=l44 sig_type=std_logic lab=vpc}
@@ -87,18 +86,18 @@ C {lab_pin.sym} 960 520 0 1 {name=l56 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 1000 550 0 0 {name=l57 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 1000 520 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {cascode for output resistance} 920 565 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 520 0 0 {name=M13 L=4 W=16 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 520 0 0 {name=M13 L=4 W=8 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 490 0 0 {name=l59 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 1220 520 0 1 {name=l60 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1260 550 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 520 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {2 uA output sink} 1180 565 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 520 0 0 {name=M14 L=4 W=16 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {fixed half of the 2 uA sink: 1 uA} 1180 565 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 520 0 0 {name=M14 L=4 W=8 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 490 0 0 {name=l63 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 1480 520 0 1 {name=l64 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1520 550 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 520 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {2 uA output sink} 1440 565 0 0 0.20 0.20 {}
+T {fixed half of the 2 uA sink: 1 uA} 1440 565 0 0 0.20 0.20 {}
 T {cascode gate bias} 200 1050 0 0 0.30 0.30 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 520 0 0 {name=M15 L=4 W=8 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 550 0 0 {name=l67 sig_type=std_logic lab=vnc}
@@ -136,3 +135,15 @@ T {wire load} 1180 785 0 0 0.20 0.20 {}
 C {devices/parax_cap.sym} 1500 740 0 0 {name=C13 gnd=vss value=3f m=1}
 C {lab_pin.sym} 1500 730 0 0 {name=l86 sig_type=std_logic lab=vnc}
 T {wire load} 1440 785 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 740 0 0 {name=M29 L=2 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 710 0 0 {name=l87 sig_type=std_logic lab=sinkp}
+C {lab_pin.sym} 1740 740 0 1 {name=l88 sig_type=std_logic lab=vcf}
+C {lab_pin.sym} 1780 770 0 0 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 740 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {CMFB half of the sink: 1 uA at balance} 1700 785 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 740 0 0 {name=M30 L=2 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 710 0 0 {name=l91 sig_type=std_logic lab=sinkn}
+C {lab_pin.sym} 2000 740 0 1 {name=l92 sig_type=std_logic lab=vcf}
+C {lab_pin.sym} 2040 770 0 0 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2040 740 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {CMFB half of the sink: 1 uA at balance} 1960 785 0 0 0.20 0.20 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 220 60 220 {}
-L 4 -60 -10 -60 220 {}
-L 4 60 -10 60 220 {}
+L 4 -60 200 60 200 {}
+L 4 -60 -10 -60 200 {}
+L 4 60 -10 60 200 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=vdd dir=inout}
 L 7 -80 10 -60 10 {}
 T {vdd} -55 4 0 0 0.2 0.2 {}
@@ -32,14 +32,11 @@ T {outp} -55 104 0 0 0.2 0.2 {}
 B 5 -82.5 127.5 -77.5 132.5 {name=outn dir=inout}
 L 7 -80 130 -60 130 {}
 T {outn} -55 124 0 0 0.2 0.2 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=foldp dir=inout}
+B 5 -82.5 147.5 -77.5 152.5 {name=vbn dir=inout}
 L 7 -80 150 -60 150 {}
-T {foldp} -55 144 0 0 0.2 0.2 {}
-B 5 -82.5 167.5 -77.5 172.5 {name=foldn dir=inout}
+T {vbn} -55 144 0 0 0.2 0.2 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=vcf dir=inout}
 L 7 -80 170 -60 170 {}
-T {foldn} -55 164 0 0 0.2 0.2 {}
-B 5 -82.5 187.5 -77.5 192.5 {name=vbn dir=inout}
-L 7 -80 190 -60 190 {}
-T {vbn} -55 184 0 0 0.2 0.2 {}
-T {@symname} -50 225 0 0 0.25 0.25 {}
+T {vcf} -55 164 0 0 0.2 0.2 {}
+T {@symname} -50 205 0 0 0.25 0.25 {}
 T {@name} -50 -30 0 0 0.25 0.25 {}

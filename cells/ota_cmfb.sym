@@ -29,11 +29,8 @@ T {outp} -55 84 0 0 0.2 0.2 {}
 B 5 -82.5 107.5 -77.5 112.5 {name=outn dir=inout}
 L 7 -80 110 -60 110 {}
 T {outn} -55 104 0 0 0.2 0.2 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=foldp dir=inout}
+B 5 -82.5 127.5 -77.5 132.5 {name=vcf dir=inout}
 L 7 -80 130 -60 130 {}
-T {foldp} -55 124 0 0 0.2 0.2 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=foldn dir=inout}
-L 7 -80 150 -60 150 {}
-T {foldn} -55 144 0 0 0.2 0.2 {}
+T {vcf} -55 124 0 0 0.2 0.2 {}
 T {@symname} -50 185 0 0 0.25 0.25 {}
 T {@name} -50 -30 0 0 0.25 0.25 {}
