@@ -30,17 +30,19 @@ How one sample is run
    once at every 0.05 C from -40 to 100 C (4096 cycles each, quantization included) and prints
    the peak |error| as error_c.
 
-A run took 3.0 CPU-minutes on average at slow_cold, 3.4 at typical and 5.3 at fast_hot, so the 90
-runs of the three corners take far longer than CI's budget. `make accuracy` runs them outside CI, and the inaccuracy row stays in signoff/pending
-with the figures below until a run of 30 samples fits CI.
+A run took 2.7 CPU-minutes on average at slow_cold, 3.2 at typical and 4.7 at fast_hot in the
+runs below (several runs sharing the machine), so the 90 runs of the three corners take far longer
+than CI's budget, and the run cannot be cut to fit it (doc/failures.rst, "Accuracy run over CI's
+budget"). `make accuracy` runs them outside CI, and the inaccuracy row stays in signoff/pending
+with the figures below.
 
 Results
 -------
 
 Runs of `make accuracy` (signoff sim sweeps/accuracy.toml accuracy at each corner, 30 samples,
-model fed by the schematic with the extracted core), at commits 2378d9c, 47b8ddf and 72ecd9e,
-which hold the same benches, cells and model. The three corners took 351 CPU-minutes, five runs
-at a time.
+model fed by the schematic with the extracted core) at f44224c, the OTA with the one-node CMFB
+(the fast_hot run was made with an edit of doc/failures.rst uncommitted, so it is recorded as
+f44224c-dirty). The three corners took 320 CPU-minutes, six to ten runs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -52,33 +54,38 @@ at a time.
      - Trim codes
      - eps at 30 C (per V)
    * - typical
-     - 1.257 C
-     - 0.627 C, 0.210 C
-     - 1.081 C
-     - 3 to 12
-     - -0.0044 to +0.0038
+     - 0.750 C
+     - 0.423 C, 0.109 C
+     - 0.686 C
+     - 4 to 12
+     - -0.00056 to -0.00028
    * - slow_cold
-     - 1.108 C
-     - 0.578 C, 0.177 C
-     - 1.031 C
+     - 0.720 C
+     - 0.389 C, 0.110 C
+     - 0.679 C
      - 3 to 10
-     - -0.0039 to +0.0041
+     - -0.00073 to +0.00016
    * - fast_hot
-     - 1.305 C
-     - 0.636 C, 0.223 C
-     - 1.324 C
+     - 0.831 C
+     - 0.477 C, 0.118 C
+     - 0.810 C
      - 4 to 13
-     - -0.0041 to +0.0034
+     - -0.00072 to -0.00021
 
-The row (1.5 C) is met at every corner with 0.19 C of margin at the worst, fast_hot. The stretch
+The row (1.5 C) is met at every corner with 0.67 C of margin at the worst, fast_hot. The stretch
 row (0.5 C) is missed at every corner.
 
 .. image:: accuracy_error.png
 
-Two effects stand out in the curves. Most samples carry a tilt that the trim at 30 C leaves,
-from the PNPs, the unit sources and the capacitor pairs. Near 25 C, where mu is 1/2, some
-samples jump by up to 0.8 C over a narrow band. There the bitstream is 0101 and a loop whose
-integrator has eps away from zero locks to it over a range of input, so one conversion reads
-mu = 1/2 exactly. The largest errors come from the samples with the largest |eps| (correlation
-0.69 over the 30 typical samples), which is why the integrator's eps under mismatch is the item
-to mend first (integrator-mismatch in signoff/pending).
+The curves are the front end's curvature, which the fixed line centres, and a tilt that the
+trim at 30 C leaves, from the PNPs, the unit sources and the capacitor pairs of each sample.
+
+Before the one-node CMFB (runs at 2378d9c, 47b8ddf and 72ecd9e, 351 CPU-minutes) the same run gave
+1.257 C at typical, 1.108 C at slow_cold and 1.305 C at fast_hot (mean + 3 sigma), with eps at
+30 C from -0.0044 to +0.0041 per volt. Near 25 C, where mu is 1/2, some samples then jumped by
+up to 0.8 C over a narrow band: there the bitstream is 0101, and a loop whose integrator has eps
+away from zero locks to it over a range of input, so one conversion reads mu = 1/2 exactly. The
+largest errors came from the samples with the largest |eps| (correlation 0.69 over the 30 typical
+samples). With eps within -0.0008 to +0.0002 per volt in every sample the band is gone from the
+curves, and mean + 3 sigma fell by 0.39 to 0.51 C (doc/failures.rst, "Integrator step error under
+mismatch").

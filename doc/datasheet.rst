@@ -54,7 +54,7 @@ The temperature is read from the count as
 
    T = A mu + B,   mu = count / 4096
 
-with A = 642.99 C and B = -296.76 C for every part. The line is chosen once from the nominal part
+with A = 643.07 C and B = -296.82 C for every part. The line is chosen once from the nominal part
 at the typical corner (make readout-line, from the accuracy bench's front end and integrator,
 schematic with the extracted core) and holds no curvature correction. One count is 0.157 C.
 
@@ -71,15 +71,16 @@ Trim procedure
 The trim is one point, at 30 C. It scales the current of the PNPs, which moves VBE by about
 0.9 mV a code and the reading by about 0.16 C, and leaves dVBE alone. The curvature of VBE bows
 the reading of a part trimmed to read exactly 30 C down by about 0.5 C at both -40 and 100 C, so
-the trim aims 0.18 C high, which centres that bow on zero.
+the trim aims 0.19 C high, which centres that bow on zero.
 
 1. Hold the die at 30 C.
 2. Run one conversion at each code from 0 to 15 and read T from each count.
-3. Keep the code whose reading is nearest 30.18 C and tie trim[3:0] to it.
+3. Keep the code whose reading is nearest 30.19 C and tie trim[3:0] to it.
 
-For example, the nominal part at the typical corner reads 30.38, 30.23 and 30.07 C at codes 6, 7
-and 8 (model with the accuracy bench's figures of that part), so code 7 is kept. It then reads
-between -0.28 and +0.35 C off from -40 to 100 C, quantization of single conversions included.
+For example, the nominal part at the typical corner reads 30.36, 30.20 and 30.05 C at codes 6, 7
+and 8 (model with the accuracy bench's figures of that part, from make readout-line at 74e6d62),
+so code 7 is kept. It then reads between -0.31 and +0.36 C off from -40 to 100 C, quantization of
+single conversions included.
 
 The DEM-averaged current ratio is set before trim and does not depend on the code.
 
@@ -104,8 +105,8 @@ curvature, which the trim at 30 C centres.
 .. image:: mu_corners.png
    :alt: mu against temperature at the three corners, and the reading's error before trim
 
-After trim, each mismatch sample's error stays inside +-1.5 C at typical. The narrow spikes near
-25 C are single conversions that lock to mu = 1/2 (doc/accuracy.rst).
+After trim, each mismatch sample's error stays inside +-0.9 C at every corner (make accuracy,
+doc/accuracy.rst).
 
 .. image:: accuracy_error.png
    :alt: error after trim at 30 C against temperature, 30 mismatch samples

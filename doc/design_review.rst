@@ -253,12 +253,15 @@ that mended them.
    * - 22
      - CMFB sensing pairs that turn mismatch into output conductance
      - medium
-     - Under mismatch eps spans -0.0044 to +0.0041 per volt and the after-kind gains 0.993 to
-       1.007 (make mismatch, accuracy run), and the samples with the largest |eps| have the
-       largest errors after trim. With only the CMFB's mismatch turned off, eps is -0.0005 and
+     - Under mismatch eps spanned -0.0044 to +0.0041 per volt and the after-kind gains 0.993 to
+       1.007 (make mismatch, accuracy run), and the samples with the largest |eps| had the
+       largest errors after trim. With only the CMFB's mismatch turned off, eps was -0.0005 and
        -0.0004 in the samples at +0.0038 and -0.0044 (doc/failures.rst, third attempt).
-     - Not mended yet. Larger sensing devices only halve eps; the planned fix is a CMFB whose
-       sensed current sets one node (the output sinks' gates), so that the pairs' mismatch moves
-       only the common mode.
-     - make mismatch (integrator eps at ten samples), make accuracy; the model takes each
-       sample's figures, so the accuracy row carries the error.
+     - The CMFB's two sensing currents now sum on one node, whose mirror sets the gate of half of
+       each output sink, so a sensing pair's mismatch moves only the common mode (74e6d62). Eight
+       samples at typical give eps from -0.0009 to -0.0004 per volt; over the 90 accuracy samples
+       eps at 30 C spans -0.0007 to +0.0002 and mean + 3 sigma of the error after trim fell from
+       1.11 to 1.31 C to 0.72 to 0.83 C. CMFB phase margin 85.8 to 90.7 deg at the three corners,
+       85.5 deg or more at the crossing corners.
+     - make mismatch (integrator eps at ten samples, doc/crossings.rst), make accuracy
+       (doc/accuracy.rst), the stability bench (cmfb_stability at every corner, in CI).

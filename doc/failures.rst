@@ -275,7 +275,7 @@ Co-simulation bridge with two thresholds
    skipped: 8 dem_violations in a 128-cycle run. in_low and in_high are now both vdd/2
    (tools/cosim_wrapper.py, with a test), and the runs show 0 violations.
 
-Integrator step error under mismatch (open, cause found in the third attempt)
+Integrator step error under mismatch (mended in the fourth attempt)
    Under mismatch at typical eps ranges from -0.0041 to +0.0039 per volt over ten samples (9 of
    them outside the +-0.001 aim) and the after-kind gains from 0.9931 to 1.0065 (make mismatch,
    schematic), against -0.0004 and 0.9987 to 1.0003 without mismatch. The model takes the
@@ -313,6 +313,22 @@ Integrator step error under mismatch (open, cause found in the third attempt)
    mismatch moves only the common mode. It changes the CMFB loop and the OTA's bias, so it waits
    for a change of the core with its stability, corner, mismatch and accuracy runs. The runs were
    made by a script outside the repository (integrator_figures called on the edited copies).
+
+   Fourth attempt, the fix (74e6d62). The CMFB now has one pair a side, M19 sensing outp and M23
+   sensing outn against vcm (nfet_01v8_lvt 1/4 um, 1 uA each at balance); both sensing drains
+   meet on one node, a PMOS diode (M31) whose 1:1 mirror (M32) feeds an NMOS diode (M33) at vcf,
+   and vcf drives half of each output sink (M29, M30, 1 uA each) while the other half (M13, M14)
+   stays on vbn. The fold sources drop from 5.5 to 4.5 uA, as the CMFB no longer takes 1 uA from
+   each fold, so the output branches keep 2 uA. A sensing pair's mismatch now moves the current
+   into the one node, which both sinks share, so it moves the common mode; the mismatch of M29
+   and M30 gives a constant difference, an offset. Eight mismatch samples at typical with the
+   accuracy bench's integrator settings (16 cycles, trtol = 7, 10 ns, a script outside the
+   repository calling integrator_figures through `signoff sim --samples 8`): eps from -0.00091 to
+   -0.00038 per volt (sigma 0.00019) and gains from 0.9965 to 1.0011 (sigma below 0.001),
+   against -0.0044 to +0.0038 (sigma 0.0030) and 0.9927 to 1.0068 on the same eight seeds before.
+   Nominal figures barely move (integrator bench, 64 cycles, trtol = 1: eps -0.00037, -0.00037 and
+   -0.00051 per volt at typical, slow_cold and fast_hot against -0.00041, -0.00029 and -0.00061),
+   and the CMFB keeps 87.2, 90.7 and 85.8 degrees of phase margin (stability bench).
 
 CI over its time and CPU budget (CPU met; the 30-minute aim open)
    .ci/run on a fresh clone at 8d2e9b2 passed (core SIGNOFF PASS, mastif SIGNOFF OPEN with only
@@ -363,6 +379,41 @@ CI over its time and CPU budget (CPU met; the 30-minute aim open)
    transient one after the other; running the two side by side, or a shorter transient, is the
    next cut.
 
+   The conversion bench now starts its integrator run and its whole-circuit run together (two
+   ngspice processes, one thread each; the whole-circuit deck does not use the fitted figures).
+   `signoff sim signoff/mastif.toml conversion --corner typical` at 1f4e929, beside four other
+   runs, took 16.6 minutes wall and 22 CPU-minutes and gave the same figures as the CI run at
+   c71aac3 (function 4.4909e-05, mu_rc 0.5036, 127 decisions, none against the sign).
+
+Accuracy run over CI's budget (open, first attempt)
+   One accuracy run (a part: front-end sweep, integrator runs at -40, 30 and 100 C, trim and
+   read-out in the model) takes about 230 s, 250 to 290 s when two share the machine
+   (`signoff sim -j 2 sweeps/accuracy.toml accuracy --corner typical --samples 2` at 3a0ad1d:
+   sweep 21 s, integrator runs 107 to 153 s at -40 C and 45 to 72 s at 30 and 100 C). The 90
+   runs of the inaccuracy row would need at most 40 s each to fit beside the rest of CI, which
+   takes 177 CPU-minutes of the 200.
+
+   ngspice's accounting (`rusage all`) of the 30 C integrator run of typical sample 1 (16 cycles,
+   trtol = 7, 10 ns bound, 22.1 us): 52.7 s in all, 4.9 s of subcircuit expansion and 1.8 s of
+   parsing, 3 761 equations, 675 MOSFETs (switched-capacitor network 230, kit buffers and loads
+   on the control lines 196, units 102, phase generator 56, bias 34, OTA 28, comparator 27),
+   5 270 time points with 23 348 iterations, and 34 s of the 47 s analysis in evaluating the
+   devices. At -40 C the same run takes 43 804 iterations. Tried on the same part at 30 C, six
+   runs side by side (so each took 66 to 99 s), against 72.3 s for the run as it is:
+
+   - ngspice's device bypass (`.options bypass=1`): 68.5 s, but eps moves from +0.00382 to
+     +0.00318 and the gains by up to 0.15 %, so it is not used;
+   - the control lines through kit resistors without the kit buffers: 66.1 s, gains within
+     0.02 %;
+   - a 20 ns step bound: 81.6 s, slower, and eps +0.00373;
+   - a 0.5 us start with one reset cycle (17.6 us): figures within 0.005 %, 98.9 s in that batch.
+
+   The fit needs three cycles of each of the four kinds, so at least 12 integrating cycles a
+   temperature; with about 1.6 s a microsecond at the best of these, the three integrator runs
+   alone cost about 60 s at 30 and 100 C and more at -40 C, so a run stays above 60 s and the 90
+   runs above 90 CPU-minutes, four times what CI has left. The inaccuracy row stays judged by
+   `make accuracy` outside CI, and stays in signoff/pending with its figures.
+
 Wake-up bench over its time limit on a loaded machine
    The wakeup bench at typical, which takes about 22 CPU-minutes, did not finish within
    signoff's 30-minute limit while five accuracy runs shared the machine. The power and wakeup
@@ -380,7 +431,9 @@ Trim that held the curvature error to one side
    because the curvature of VBE is even about 30 C and a slope only tilts the curve about the
    trim point. The fixed line now carries a trim reading 0.18 C above 30 C, half the nominal bow,
    and the nominal part at typical reads between -0.23 and +0.28 C off (tools/readout_line.py
-   with the nominal part of the accuracy bench, residue-corrected).
+   with the nominal part of the accuracy bench, residue-corrected). With the one-node CMFB the
+   line was regenerated (make readout-line at 74e6d62): trim reading 0.19 C above 30 C, and the
+   nominal part reads between -0.25 and +0.28 C off.
 
 Layout
 ------
