@@ -17,7 +17,7 @@ The sign-off corners pair the slow process with the cold end and the low supply,
 
 The figures come from ``signoff sim`` on the configuration ``sweeps/crossings.toml``, which CI does not run, and are made with ``make crossings`` and ``make mismatch``. They come from the schematic for every block except pnp_pair and units, which are simulated as extracted layout (capacitance only).
 
-Runs made at commit ``d2fa0a228689``.
+Runs made at commits ``74e6d62cff4e``, ``74e6d62cff4e-dirty``, ``f44224c19c42-dirty`` (with uncommitted changes).
 
 A cell that shows MISSED is outside its limit. A testbench that crashed, or printed no value for a figure, shows as such, and so does a run that was not made.
 
@@ -37,37 +37,37 @@ Each cell is the nominal value at that corner. The ratio row is drawn under mism
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
 | startup    | bias_error_pct         | -0.001172                    | -3.5104e-05                  | 0.00038489                   | -3.9154e-05                  | -2 to 2 %        |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| stability  | fu                     | 2.7742e+06                   | 1.7309e+06                   | 2.8097e+06                   | 1.7381e+06                   |                  |
+| stability  | fu                     | 2.7982e+06                   | 1.7548e+06                   | 2.6382e+06                   | 1.8083e+06                   |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| stability  | phu                    | -83.993                      | -88.809                      | -81.057                      | -89.608                      |                  |
+| stability  | phu                    | -86.909                      | -92.213                      | -86.393                      | -92.417                      |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| stability  | pm_cds_dm_deg          | 90.226                       | 101.56                       | 98.231                       | 97.298                       |                  |
+| stability  | pm_cds_dm_deg          | 90.719                       | 102.13                       | 98.53                        | 97.783                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| stability  | fu_cds_dm_mhz          | 12.362                       | 7.7213                       | 12.669                       | 8.8905                       |                  |
+| stability  | fu_cds_dm_mhz          | 12.377                       | 7.7706                       | 12.855                       | 8.9012                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| stability  | pm_cds_cm_deg          | 98.595                       | 94.9                         | 100.52                       | 94.562                       |                  |
+| stability  | pm_cds_cm_deg          | 96.967                       | 93.413                       | 97.464                       | 93.296                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| stability  | fu_cds_cm_mhz          | 0.91784                      | 0.61758                      | 0.90115                      | 0.62762                      |                  |
+| stability  | fu_cds_cm_mhz          | 0.94896                      | 0.63273                      | 0.8881                       | 0.66327                      |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| stability  | pm_one_dm_deg          | 90.222                       | 98.546                       | 98.525                       | 95.512                       |                  |
+| stability  | pm_one_dm_deg          | 90.529                       | 98.893                       | 98.848                       | 95.837                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| stability  | fu_one_dm_mhz          | 9.638                        | 6.2081                       | 9.4937                       | 7.0368                       |                  |
+| stability  | fu_one_dm_mhz          | 9.6088                       | 6.2105                       | 9.5449                       | 7.0051                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| stability  | pm_one_cm_deg          | 94.477                       | 90.666                       | 97.326                       | 89.389                       |                  |
+| stability  | pm_one_cm_deg          | 91.009                       | 86.473                       | 92.099                       | 85.504                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| stability  | fu_one_cm_mhz          | 3.3588                       | 2.0215                       | 3.2433                       | 2.0917                       |                  |
+| stability  | fu_one_cm_mhz          | 3.3654                       | 2.0391                       | 2.9855                       | 2.1679                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| stability  | pm_sixteen_dm_deg      | 89.886                       | 98.984                       | 98.776                       | 94.795                       |                  |
+| stability  | pm_sixteen_dm_deg      | 89.944                       | 98.904                       | 98.816                       | 94.714                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| stability  | fu_sixteen_dm_mhz      | 10.196                       | 6.6479                       | 9.9924                       | 7.598                        |                  |
+| stability  | fu_sixteen_dm_mhz      | 10.187                       | 6.6652                       | 10.009                       | 7.5776                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| stability  | pm_sixteen_cm_deg      | 96.007                       | 91.191                       | 98.943                       | 90.392                       |                  |
+| stability  | pm_sixteen_cm_deg      | 93.091                       | 87.787                       | 93.607                       | 87.583                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| stability  | fu_sixteen_cm_mhz      | 2.7742                       | 1.7309                       | 2.8097                       | 1.7381                       |                  |
+| stability  | fu_sixteen_cm_mhz      | 2.7982                       | 1.7548                       | 2.6382                       | 1.8083                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| stability  | pm_deg                 | 89.886                       | 98.546                       | 98.231                       | 94.795                       | at least 60 deg  |
+| stability  | pm_deg                 | 89.944                       | 98.893                       | 98.53                        | 94.714                       | at least 60 deg  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| stability  | cmfb_pm_deg            | 94.477                       | 90.666                       | 97.326                       | 89.389                       | at least 45 deg  |
+| stability  | cmfb_pm_deg            | 91.009                       | 86.473                       | 92.099                       | 85.504                       | at least 45 deg  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
 | comparator | vdiff                  | -0.001                       | -0.00099999                  | -0.001                       | -0.001                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
@@ -101,23 +101,23 @@ Each cell is the nominal value at that corner. The ratio row is drawn under mism
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
 | integrator | cycles_vbe_after_vbe   | 19                           | 4                            | 4                            | 19                           |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| integrator | gain_dvbe_after_dvbe   | 0.9976                       | 0.99952                      | 0.99927                      | 0.99841                      |                  |
+| integrator | gain_dvbe_after_dvbe   | 0.99805                      | 0.99972                      | 0.99934                      | 0.99869                      |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| integrator | gain_dvbe_after_vbe    | 0.99845                      | 1.002                        | 1.0002                       | 1.0004                       |                  |
+| integrator | gain_dvbe_after_vbe    | 0.99906                      | 1.0023                       | 1.0003                       | 1.0006                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| integrator | gain_vbe_after_dvbe    | 0.99835                      | 1                            | 0.99958                      | 1.0003                       |                  |
+| integrator | gain_vbe_after_dvbe    | 0.99919                      | 1.0001                       | 0.99955                      | 1.0007                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| integrator | gain_vbe_after_vbe     | 0.99808                      | 0.99864                      | 0.99904                      | 0.9982                       |                  |
+| integrator | gain_vbe_after_vbe     | 0.99853                      | 0.99863                      | 0.99895                      | 0.99801                      |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| integrator | eps_per_v              | -0.001503                    | -0.000153                    | -0.000345                    | -0.000405                    |                  |
+| integrator | eps_per_v              | -0.00099                     | -2.2e-05                     | -0.000362                    | -0.000219                    |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| integrator | fit_residual_uv        | 112.5                        | 87.82                        | 30                           | 116.67                       |                  |
+| integrator | fit_residual_uv        | 105.59                       | 95.7                         | 25.2                         | 123.84                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| integrator | held_min_v             | -0.2557                      | -0.3559                      | -0.3519                      | -0.2739                      |                  |
+| integrator | held_min_v             | -0.2546                      | -0.3555                      | -0.3511                      | -0.273                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| integrator | held_max_v             | 0.3096                       | 0.2566                       | 0.2574                       | 0.2981                       |                  |
+| integrator | held_max_v             | 0.3106                       | 0.2568                       | 0.2575                       | 0.2988                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| integrator | worst_gain_error_pct   | 0.2397                       | 0.2049                       | 0.0957                       | 0.1798                       |                  |
+| integrator | worst_gain_error_pct   | 0.1947                       | 0.2257                       | 0.1048                       | 0.1987                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
 | ratio      | dem_ratio              | 5.0001 worst of 10           | 5.0004 worst of 10           | 5.0003 worst of 10           | 5.0001 worst of 10           | 4.9975 to 5.0025 |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
@@ -131,7 +131,7 @@ Each cell is the nominal value at that corner. The ratio row is drawn under mism
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
 | wakeup     | t_decide               | 1.3001e-05                   | 1.3001e-05                   | 1.3001e-05                   | 1.3001e-05                   |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
-| wakeup     | t_bias_us              | 2.0034                       | 2.0308                       | 1.8978                       | 2.1951                       |                  |
+| wakeup     | t_bias_us              | 2.0034                       | 2.031                        | 1.8943                       | 2.1932                       |                  |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
 | wakeup     | t_wake_us              | 12.001                       | 12.001                       | 12.002                       | 12.001                       | at most 20 us    |
 +------------+------------------------+------------------------------+------------------------------+------------------------------+------------------------------+------------------+
@@ -141,25 +141,25 @@ Mismatch at the typical corner
 
 Samples use signoff's fixed mismatch seeds. The worst sample is the one nearest to, or furthest outside, its limit. The integrator's gains have no limit, so their range is given.
 
-+------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
-| Bench      | Figure               | Nominal    | Sample 1   | Sample 2   | Sample 3   | Sample 4 | Sample 5  | Sample 6 | Sample 7 | Sample 8  | Sample 9 | Sample 10 | Worst             | Limit           |
-+============+======================+============+============+============+============+==========+===========+==========+==========+===========+==========+===========+===================+=================+
-| conversion | mu_error             | 4.4909e-05 | 2.3585e-05 | 0.00011192 | 6.5702e-05 |          |           |          |          |           |          |           | 0.00011192        | at most 0.001   |
-+------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
-| conversion | wrong_decisions      | 0          | 0          | 6          | 0          |          |           |          |          |           |          |           | 6 MISSED          | at most 0       |
-+------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
-| comparator | wrong_decisions      | 0          | 6          | 6          | 4          | 6        | 6         | 6        | 6        | 4         | 4        | 6         | 6 MISSED          | at most 0       |
-+------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
-| integrator | eps_per_v            |            | 0.003909   | -0.003565  | -0.00055   | -0.00104 | -0.002863 | 0.001894 | 0.001018 | -0.004057 | 0.0016   | 0.001376  | -0.004057 MISSED  | -0.001 to 0.001 |
-+------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
-| integrator | gain_dvbe_after_dvbe |            | 1.0045     | 0.99505    | 0.9996     | 0.99878  | 0.99606   | 1.0008   | 1.001    | 0.9949    | 1.0022   | 1.0005    | 0.9949 to 1.0045  |                 |
-+------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
-| integrator | gain_dvbe_after_vbe  |            | 1.0055     | 0.9962     | 1.0004     | 0.99996  | 0.99709   | 1.0021   | 1.0023   | 0.9961    | 1.0038   | 1.0022    | 0.9961 to 1.0055  |                 |
-+------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
-| integrator | gain_vbe_after_dvbe  |            | 1.0065     | 0.99567    | 0.9985     | 0.9987   | 0.99626   | 1.0042   | 1.0022   | 0.99475   | 1.0022   | 1.0019    | 0.99475 to 1.0065 |                 |
-+------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
-| integrator | gain_vbe_after_vbe   |            | 1.0053     | 0.9947     | 0.99696    | 0.99767  | 0.99511   | 1.0033   | 1.0011   | 0.9931    | 1.0019   | 1.0019    | 0.9931 to 1.0053  |                 |
-+------------+----------------------+------------+------------+------------+------------+----------+-----------+----------+----------+-----------+----------+-----------+-------------------+-----------------+
++------------+----------------------+------------+------------+------------+------------+-----------+-----------+----------+-----------+-----------+-----------+-----------+--------------------+-----------------+
+| Bench      | Figure               | Nominal    | Sample 1   | Sample 2   | Sample 3   | Sample 4  | Sample 5  | Sample 6 | Sample 7  | Sample 8  | Sample 9  | Sample 10 | Worst              | Limit           |
++============+======================+============+============+============+============+===========+===========+==========+===========+===========+===========+===========+====================+=================+
+| conversion | mu_error             | 4.5128e-05 | 5.7022e-05 | 0.00010852 | 5.4185e-05 |           |           |          |           |           |           |           | 0.00010852         | at most 0.001   |
++------------+----------------------+------------+------------+------------+------------+-----------+-----------+----------+-----------+-----------+-----------+-----------+--------------------+-----------------+
+| conversion | wrong_decisions      | 0          | 0          | 3          | 0          |           |           |          |           |           |           |           | 3 MISSED           | at most 0       |
++------------+----------------------+------------+------------+------------+------------+-----------+-----------+----------+-----------+-----------+-----------+-----------+--------------------+-----------------+
+| comparator | wrong_decisions      | 0          | 6          | 6          | 4          | 6         | 6         | 6        | 6         | 4         | 4         | 6         | 6 MISSED           | at most 0       |
++------------+----------------------+------------+------------+------------+------------+-----------+-----------+----------+-----------+-----------+-----------+-----------+--------------------+-----------------+
+| integrator | eps_per_v            |            | -0.000536  | -0.000374  | -0.000431  | -0.000228 | -0.000531 | -0.00026 | -0.000406 | -0.000386 | -0.000196 | -0.000396 | -0.000536          | -0.001 to 0.001 |
++------------+----------------------+------------+------------+------------+------------+-----------+-----------+----------+-----------+-----------+-----------+-----------+--------------------+-----------------+
+| integrator | gain_dvbe_after_dvbe |            | 0.998      | 0.99962    | 0.9993     | 0.99976   | 0.99908   | 0.99801  | 0.99898   | 0.99987   | 1.0001    | 0.99874   | 0.998 to 1.0001    |                 |
++------------+----------------------+------------+------------+------------+------------+-----------+-----------+----------+-----------+-----------+-----------+-----------+--------------------+-----------------+
+| integrator | gain_dvbe_after_vbe  |            | 0.99909    | 1.0008     | 1.0005     | 1.0012    | 1.0003    | 0.99923  | 1.0002    | 1.0014    | 1.0014    | 0.99982   | 0.99909 to 1.0014  |                 |
++------------+----------------------+------------+------------+------------+------------+-----------+-----------+----------+-----------+-----------+-----------+-----------+--------------------+-----------------+
+| integrator | gain_vbe_after_dvbe  |            | 1.0003     | 1.0002     | 0.99869    | 0.99992   | 0.9996    | 1.0012   | 1.0002    | 0.99982   | 0.99961   | 0.99937   | 0.99869 to 1.0012  |                 |
++------------+----------------------+------------+------------+------------+------------+-----------+-----------+----------+-----------+-----------+-----------+-----------+--------------------+-----------------+
+| integrator | gain_vbe_after_vbe   |            | 0.99917    | 0.99901    | 0.99781    | 0.99894   | 0.99825   | 0.99999  | 0.99899   | 0.99853   | 0.99873   | 0.99842   | 0.99781 to 0.99999 |                 |
++------------+----------------------+------------+------------+------------+------------+-----------+-----------+----------+-----------+-----------+-----------+-----------+--------------------+-----------------+
 
 Run times
 ---------
@@ -169,59 +169,59 @@ Wall and CPU time of each ``signoff sim`` call, one core each, two at a time.
 +--------------------------------+------+----------+---------+
 | Run                            | Exit | Wall (s) | CPU (s) |
 +================================+======+==========+=========+
-| startup at fast_hot_1v7        | 0    | 7        | 7       |
+| startup at fast_hot_1v7        | 0    | 6        | 6       |
 +--------------------------------+------+----------+---------+
-| startup at slow_cold_1v9       | 0    | 9        | 7       |
+| startup at slow_cold_1v9       | 0    | 6        | 6       |
 +--------------------------------+------+----------+---------+
-| startup at slow_mos_fast_rc    | 0    | 9        | 8       |
+| startup at slow_mos_fast_rc    | 0    | 7        | 7       |
 +--------------------------------+------+----------+---------+
-| startup at fast_mos_slow_rc    | 0    | 8        | 8       |
+| startup at fast_mos_slow_rc    | 0    | 7        | 7       |
 +--------------------------------+------+----------+---------+
-| stability at fast_hot_1v7      | 0    | 28       | 22      |
+| stability at fast_hot_1v7      | 0    | 22       | 22      |
 +--------------------------------+------+----------+---------+
-| stability at slow_cold_1v9     | 0    | 35       | 28      |
+| stability at slow_cold_1v9     | 0    | 21       | 21      |
 +--------------------------------+------+----------+---------+
-| stability at slow_mos_fast_rc  | 0    | 31       | 23      |
+| stability at slow_mos_fast_rc  | 0    | 22       | 22      |
 +--------------------------------+------+----------+---------+
-| stability at fast_mos_slow_rc  | 0    | 32       | 25      |
+| stability at fast_mos_slow_rc  | 0    | 17       | 17      |
 +--------------------------------+------+----------+---------+
-| comparator at fast_hot_1v7     | 0    | 156      | 126     |
+| comparator at fast_hot_1v7     | 0    | 113      | 113     |
 +--------------------------------+------+----------+---------+
-| comparator at slow_cold_1v9    | 0    | 165      | 128     |
+| comparator at slow_cold_1v9    | 0    | 124      | 124     |
 +--------------------------------+------+----------+---------+
-| comparator at slow_mos_fast_rc | 0    | 171      | 130     |
+| comparator at slow_mos_fast_rc | 0    | 113      | 113     |
 +--------------------------------+------+----------+---------+
-| comparator at fast_mos_slow_rc | 0    | 162      | 129     |
+| comparator at fast_mos_slow_rc | 0    | 107      | 107     |
 +--------------------------------+------+----------+---------+
-| integrator at fast_hot_1v7     | 0    | 727      | 621     |
+| integrator at fast_hot_1v7     | 0    | 597      | 529     |
 +--------------------------------+------+----------+---------+
-| integrator at slow_cold_1v9    | 0    | 754      | 642     |
+| integrator at slow_cold_1v9    | 0    | 609      | 556     |
 +--------------------------------+------+----------+---------+
-| integrator at slow_mos_fast_rc | 0    | 727      | 620     |
+| integrator at slow_mos_fast_rc | 0    | 914      | 609     |
 +--------------------------------+------+----------+---------+
-| integrator at fast_mos_slow_rc | 0    | 717      | 620     |
+| integrator at fast_mos_slow_rc | 0    | 930      | 594     |
 +--------------------------------+------+----------+---------+
-| ratio at fast_hot_1v7          | 0    | 34       | 33      |
+| ratio at fast_hot_1v7          | 0    | 35       | 21      |
 +--------------------------------+------+----------+---------+
-| ratio at slow_cold_1v9         | 0    | 32       | 31      |
+| ratio at slow_cold_1v9         | 0    | 35       | 23      |
 +--------------------------------+------+----------+---------+
-| ratio at slow_mos_fast_rc      | 0    | 32       | 31      |
+| ratio at slow_mos_fast_rc      | 0    | 31       | 21      |
 +--------------------------------+------+----------+---------+
-| ratio at fast_mos_slow_rc      | 0    | 32       | 31      |
+| ratio at fast_mos_slow_rc      | 0    | 32       | 22      |
 +--------------------------------+------+----------+---------+
-| wakeup at fast_hot_1v7         | 0    | 879      | 875     |
+| wakeup at fast_hot_1v7         | 0    | 1058     | 739     |
 +--------------------------------+------+----------+---------+
-| wakeup at slow_cold_1v9        | 0    | 937      | 936     |
+| wakeup at slow_cold_1v9        | 0    | 1133     | 778     |
 +--------------------------------+------+----------+---------+
-| wakeup at slow_mos_fast_rc     | 0    | 894      | 890     |
+| wakeup at slow_mos_fast_rc     | 0    | 1196     | 771     |
 +--------------------------------+------+----------+---------+
-| wakeup at fast_mos_slow_rc     | 0    | 888      | 885     |
+| wakeup at fast_mos_slow_rc     | 0    | 1152     | 776     |
 +--------------------------------+------+----------+---------+
-| conversion mismatch            | 1    | 2942     | 5436    |
+| conversion mismatch            | 1    | 5375     | 4992    |
 +--------------------------------+------+----------+---------+
-| comparator mismatch            | 1    | 837      | 1234    |
+| comparator mismatch            | 1    | 1382     | 1155    |
 +--------------------------------+------+----------+---------+
-| integrator mismatch            | 1    | 3078     | 5852    |
+| integrator mismatch            | 0    | 6261     | 5130    |
 +--------------------------------+------+----------+---------+
 
 This file is generated by ``tools/sweep_table.py`` (``make sweep-table``).

@@ -328,9 +328,16 @@ Integrator step error under mismatch (mended in the fourth attempt)
    against -0.0044 to +0.0038 (sigma 0.0030) and 0.9927 to 1.0068 on the same eight seeds before.
    Nominal figures barely move (integrator bench, 64 cycles, trtol = 1: eps -0.00037, -0.00037 and
    -0.00051 per volt at typical, slow_cold and fast_hot against -0.00041, -0.00029 and -0.00061),
-   and the CMFB keeps 87.2, 90.7 and 85.8 degrees of phase margin (stability bench).
+   and the CMFB keeps 87.2, 90.7 and 85.8 degrees of phase margin (stability bench). The converting
+   current rises from 36.8 to 39.0 uA (power bench, `.ci/run` at 7c6e6c8): the sensing side's
+   2 uA now comes from the supply through M31 where it came from the fold sources, and M33 draws
+   2 uA more, against the 2 uA taken off the fold sources. Ten mismatch samples of the
+   integrator bench (64 cycles, trtol = 1, make mismatch) give eps from -0.00054 to -0.00020 per
+   volt, all inside the +-0.001 aim, and the 90 accuracy samples -0.0007 to +0.0002 at 30 C;
+   mean + 3 sigma of the error after trim fell from 1.11 to 1.31 C to 0.72 to 0.83 C
+   (doc/accuracy.rst).
 
-CI over its time and CPU budget (CPU met; the 30-minute aim open)
+CI over its time and CPU budget (met)
    .ci/run on a fresh clone at 8d2e9b2 passed (core SIGNOFF PASS, mastif SIGNOFF OPEN with only
    the inaccuracy row open) but took 43.7 minutes and 286 CPU-minutes on 8 cores, against 29.9
    minutes and 189 CPU-minutes for 6eec937 on the machine used before; 3b3494c took 46.3 minutes
@@ -384,6 +391,17 @@ CI over its time and CPU budget (CPU met; the 30-minute aim open)
    `signoff sim signoff/mastif.toml conversion --corner typical` at 1f4e929, beside four other
    runs, took 16.6 minutes wall and 22 CPU-minutes and gave the same figures as the CI run at
    c71aac3 (function 4.4909e-05, mu_rc 0.5036, 127 decisions, none against the sign).
+   `.ci/run` on a fresh clone at 7c6e6c8 (this change and the one-node CMFB, empty HOME) then
+   passed in 19.9 minutes with 124 CPU-minutes (123.2 user, 1.2 system): pytest 299 passed, core
+   SIGNOFF PASS, mastif SIGNOFF OPEN with only the pending inaccuracy row open. The conversions
+   took 17.5 to 17.8 minutes, power 17.5, wakeup 14.4 to 15.6 and standby 3.3, so the conversion
+   is no longer the only long path. The machine ran this CI alone but for one mismatch run of the
+   integrator on one core. Its three conversions were read cycle by cycle (a script outside the
+   repository on conversion.data): every decision is on the side of the held output, the model's
+   bits equal the circuit's in all 128 cycles, and after the first cycle (which follows the reset
+   cycle and is 0.18 to 0.37 mV off the fitted step) each step is within 88 uV of the step the
+   fitted figures give for its kind, the kind before and its DEM state, with means of -3 to
+   +70 uV and spreads of 4 to 14 uV a kind.
 
 Accuracy run over CI's budget (open, first attempt)
    One accuracy run (a part: front-end sweep, integrator runs at -40, 30 and 100 C, trim and
@@ -391,7 +409,7 @@ Accuracy run over CI's budget (open, first attempt)
    (`signoff sim -j 2 sweeps/accuracy.toml accuracy --corner typical --samples 2` at 3a0ad1d:
    sweep 21 s, integrator runs 107 to 153 s at -40 C and 45 to 72 s at 30 and 100 C). The 90
    runs of the inaccuracy row would need at most 40 s each to fit beside the rest of CI, which
-   takes 177 CPU-minutes of the 200.
+   took 177 CPU-minutes of the 200 at c71aac3 (124 at 7c6e6c8, which would leave 50 s a run).
 
    ngspice's accounting (`rusage all`) of the 30 C integrator run of typical sample 1 (16 cycles,
    trtol = 7, 10 ns bound, 22.1 us): 52.7 s in all, 4.9 s of subcircuit expansion and 1.8 s of
@@ -411,7 +429,7 @@ Accuracy run over CI's budget (open, first attempt)
    The fit needs three cycles of each of the four kinds, so at least 12 integrating cycles a
    temperature; with about 1.6 s a microsecond at the best of these, the three integrator runs
    alone cost about 60 s at 30 and 100 C and more at -40 C, so a run stays above 60 s and the 90
-   runs above 90 CPU-minutes, four times what CI has left. The inaccuracy row stays judged by
+   runs above 90 CPU-minutes, more than CI has left (23 CPU-minutes at c71aac3, 76 at 7c6e6c8). The inaccuracy row stays judged by
    `make accuracy` outside CI, and stays in signoff/pending with its figures.
 
 Wake-up bench over its time limit on a loaded machine

@@ -21,6 +21,7 @@ def main():
     parser.add_argument("run", help="run folder of the conversion bench")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--title", required=True, help="the run, named in the title")
     args = parser.parse_args()
 
     # columns as benches/conversion.py writes them: gck, bs, int_rst, output, strobe, sel0..5, swap
@@ -42,8 +43,8 @@ def main():
     bottom.set_ylabel("DEM state")
     bottom.set_yticks([0, 6, 11])
     bottom.set_xlabel("integrating cycle")
-    figure.suptitle(f"Whole circuit, extracted core, {len(bits) - first} cycles, density "
-                    f"{bits[first:].mean():.3f}")
+    figure.suptitle(f"{args.title}: whole circuit, extracted core, {len(bits) - first} cycles, "
+                    f"density {bits[first:].mean():.3f}", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.output, dpi=90)
 

@@ -37,39 +37,39 @@ Rows that are not met, and figures not yet measured, stand in signoff/pending.
 
 | Row | Limit | Typical | Slow, cold | Fast, hot | Run |
 |---|---|---|---|---|---|
-| Function: residue-corrected mu against the model fed with the same corner's block figures | at most 0.001 | 4.5e-5 | 9.5e-5 | 1.2e-5 | conversion bench, `.ci/run` at c9f7e3c, extracted core |
+| Function: residue-corrected mu against the model fed with the same corner's block figures | at most 0.001 | 4.5e-5 | 1.0e-4 | 1.6e-5 | conversion bench, `.ci/run` at 7c6e6c8, extracted core |
 | Decisions against the sign of the integrator output (of 127), output range | 0 | 0, -0.16 to +0.17 V | 0, -0.18 to +0.13 V | 0, -0.13 to +0.21 V | same runs |
 | Ratio: DEM-averaged current ratio, 10 mismatch samples | 4.9975 to 5.0025 | 4.99996 to 5.00019 | 4.99995 to 5.00032 | 4.99996 to 5.00011 | `signoff run signoff/core.toml`, extracted core |
 | Off-switch leakage, share of the unit current | at most 0.005 % | | | 3.0e-5 % | `signoff run signoff/core.toml`, extracted core |
-| Standby current, en low, clock running | at most 2 uA | | | 0.43 uA | standby bench, `.ci/run` at c9f7e3c, extracted core |
-| Wake-up, en to the first valid decision, kit-cell controller | at most 20 us | 12.0 us | 12.0 us | 12.0 us | wakeup bench, `.ci/run` at c9f7e3c, extracted core |
-| Converting current, kit-cell controller, four cycles | at most 70 uA | 36.8 uA | | | power bench, `.ci/run` at c9f7e3c, extracted core |
+| Standby current, en low, clock running | at most 2 uA | | | 0.43 uA | standby bench, `.ci/run` at 7c6e6c8, extracted core |
+| Wake-up, en to the first valid decision, kit-cell controller | at most 20 us | 12.0 us | 12.0 us | 12.0 us | wakeup bench, `.ci/run` at 7c6e6c8, extracted core |
+| Converting current, kit-cell controller, four cycles | at most 70 uA | 39.0 uA | | | power bench, `.ci/run` at 7c6e6c8, extracted core |
 | Bias start-up error, supply ramp and en | -2 to 2 % | -0.00005 % | 0.00005 % | -0.0007 % | startup bench, schematic |
-| OTA loop phase margin, worst configuration | at least 60 deg | 94.3 | 103.2 | 89.5 | stability bench, `signoff sim`, schematic |
-| CMFB phase margin | at least 45 deg | 91.4 | 95.3 | 89.7 | same runs |
-| Comparator: decisions from +-1 to +-50 mV after each sign, wrong / slowest | 0 wrong, at most 100 ns | 0, 0.60 ns | 0, 1.18 ns | 0, 0.44 ns | comparator bench, `.ci/run` at c9f7e3c, schematic; 0 wrong at the four crossing corners too (doc/failures.rst) |
-| Integrator: after-kind step gains, eps per volt of held output | (aim: within 0.1 %, 0.001/V) | 0.99875 to 1.0003, -0.00041 | 0.99863 to 1.0028, -0.00029 | 0.99883 to 0.99957, -0.00061 | integrator bench, `signoff sim`, extracted core |
+| OTA loop phase margin, worst configuration | at least 60 deg | 94.3 | 103.6 | 89.5 | stability bench, `.ci/run` at 7c6e6c8, schematic |
+| CMFB phase margin | at least 45 deg | 87.2 | 90.7 | 85.8 | same runs |
+| Comparator: decisions from +-1 to +-50 mV after each sign, wrong / slowest | 0 wrong, at most 100 ns | 0, 0.60 ns | 0, 1.18 ns | 0, 0.44 ns | comparator bench, `.ci/run` at 7c6e6c8, schematic; 0 wrong at the four crossing corners too (doc/failures.rst) |
+| Integrator: after-kind step gains, eps per volt of held output | (aim: within 0.1 %, 0.001/V) | 0.99863 to 1.0004, -0.00037 | 0.99852 to 1.0029, -0.00037 | 0.99898 to 0.99970, -0.00051 | integrator bench, `signoff sim` at f44224c, extracted core |
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus testbench |
 | Controller layout: worst setup and hold slack, routed, 5 % derate (ss at -40 C and 1.60 V, ff at 100 C and 1.95 V) | at least 0 ns, at least 0 ns | | 297.7 ns, 0.172 ns | 299.3 ns, 0.145 ns | flow bench (stock OpenROAD flow), `signoff sim`, doc/flow.rst |
 | Controller layout: detailed-route DRC violations | 0 | 0 | | | same run |
-| Resolution: rms of one 4096-cycle conversion, quantization and .noise estimate | at most 0.1 C | 0.0525 C | 0.0504 C | 0.0548 C | resolution bench, `signoff sim`, model with .noise of the schematic and extracted core |
-| Front end alone after trim at 30 C, ideal integrator, -40 to 100 C | at most 1.5 C | 0.37 C | 0.34 C | 0.46 C | same runs, model |
-| Inaccuracy after trim at 30 C, 30 mismatch samples, mean + 3 sigma | at most 1.5 C | 1.257 C | 1.108 C | 1.305 C | accuracy bench, `make accuracy` (outside CI, so pending), model fed by the schematic and extracted core, doc/accuracy.rst |
-| Inaccuracy, stretch | at most 0.5 C | 1.257 C | 1.108 C | 1.305 C | same runs |
-| Supply sensitivity (stretch), change of the reading from 1.7 to 1.9 V | at most 0.2 C/V | 0.56 C/V | 0.47 C/V | 0.74 C/V | supply bench, `.ci/run` at c9f7e3c, model fed by the front end's schematic and extracted core, ideal integrator (missed, pending); 0.40, 0.13 and 0.33 C/V with the integrator fitted at each supply, `make supply-integrator` |
+| Resolution: rms of one 4096-cycle conversion, quantization and .noise estimate | at most 0.1 C | 0.0525 C | 0.0500 C | 0.0548 C | resolution bench, `.ci/run` at 7c6e6c8, model with .noise of the schematic and extracted core |
+| Front end alone after trim at 30 C, ideal integrator, -40 to 100 C | at most 1.5 C | 0.40 C | 0.37 C | 0.49 C | same runs, model (fixed line of f44224c) |
+| Inaccuracy after trim at 30 C, 30 mismatch samples, mean + 3 sigma | at most 1.5 C | 0.750 C | 0.720 C | 0.831 C | accuracy bench, `make accuracy` at f44224c (outside CI, so pending), model fed by the schematic and extracted core, doc/accuracy.rst |
+| Inaccuracy, stretch | at most 0.5 C | 0.750 C | 0.720 C | 0.831 C | same runs |
+| Supply sensitivity (stretch), change of the reading from 1.7 to 1.9 V | at most 0.2 C/V | 0.56 C/V | 0.47 C/V | 0.74 C/V | supply bench, `.ci/run` at 7c6e6c8, model fed by the front end's schematic and extracted core, ideal integrator (missed, pending); 0.40, 0.13 and 0.33 C/V with the integrator fitted at each supply, `make supply-integrator` |
 
 Area of the drawn core: units 4136.5 um2, pnp_pair 295.6 um2 (`signoff run signoff/core.toml`).
 The crossing corners (supply against process, passives against transistors) and the mismatch
 runs of the whole circuit, the comparator and the integrator are in doc/crossings.rst, with their
 misses.
 
-The typical conversion reads mu = 0.50360 (64 ones in 128 cycles, residue-corrected) against
-0.50356 from the model. The fixed read-out line (model/mastif_model/fixed_line.py) turns it into
-27.0 C at 27 C, at code 8 before trim. The model's bits equal
+The typical conversion reads mu = 0.50363 (64 ones in 128 cycles, residue-corrected) against
+0.50358 from the model (`.ci/run` at 7c6e6c8). The fixed read-out line
+(model/mastif_model/fixed_line.py) turns it into 27.0 C at 27 C, at code 8 before trim. The model's bits equal
 the circuit's in all 128 cycles at each corner, and the DEM pointer follows its rule in every
 cycle (dem_violations = 0).
 
-![Integrator output, bitstream and DEM state over the typical whole-circuit run](doc/conversion_typical.png)
+![Integrator output, bitstream and DEM state over the typical whole-circuit run of `.ci/run` at 7c6e6c8](doc/conversion_typical.png)
 
 ## Use
 
@@ -88,7 +88,7 @@ Longer runs stay out of CI, and each writes its results and failures under build
 
 | Command | What it runs | Recorded in |
 |---|---|---|
-| `make accuracy` | the accuracy bench at 30 mismatch samples a corner, about 3 CPU-minutes a run | doc/accuracy.rst |
+| `make accuracy` | the accuracy bench at 30 mismatch samples a corner, 3 to 5 CPU-minutes a run | doc/accuracy.rst |
 | `make crossings`, `make mismatch` | block benches at four crossing corners, mismatch runs at typical | doc/crossings.rst |
 | `make refine` | power and wakeup at typical with a ten times smaller step bound, about 85 CPU-minutes | doc/failures.rst |
 | `make supply-integrator` | the supply bench with the integrator fitted at 1.7 and 1.9 V as well, at the three corners | doc/failures.rst |
@@ -103,10 +103,11 @@ specification's rows, copied unchanged into signoff/mastif.limits.toml. Its last
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list, signoff/pending, which CI prints. `.ci/run` builds from source, runs the tests
 and `signoff run` on every configuration in signoff/. On a fresh clone, with an empty HOME, it
-took 28.6 minutes and 158 CPU-minutes on 8 cores at 498c56b and 33.7 minutes and 184
-CPU-minutes at c9f7e3c (the same benches but the comparator's, every long run 10 to 20 % slower
-on the machine); the longest runs are the three whole-circuit conversions (25 to 31 minutes
-each), so the 30-minute aim is not held yet (signoff/pending).
+took 19.9 minutes and 124 CPU-minutes on 8 cores at 7c6e6c8 (28.6 to 33.7 minutes and 158 to
+184 CPU-minutes in three runs before the conversion bench ran its integrator fit beside its
+whole-circuit run); the longest runs are the three whole-circuit conversions and the power
+bench, about 17.5 minutes each. The accuracy bench's 90 runs do not fit this budget and run
+outside CI (`make accuracy`, doc/failures.rst).
 
 ## Layout of the repository
 
