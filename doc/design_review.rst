@@ -246,8 +246,9 @@ that mended them.
        the 0.2 C/V stretch limit (supply bench, front end alone; 0.13 to 0.40 C/V with the
        integrator's change, make supply-integrator). The beta multiplier's NMOS pair
        has no cascode and the drain of MN2 sits at vpb, which follows the supply.
-     - Not mended yet: an NMOS cascode on the pair is the fix to try (doc/failures.rst, "Reading
-       that moves with the supply").
+     - Not mended yet. A first cascode on MN2 failed for want of headroom (vpb is 0.43 V at
+       1.7 V); the cause, MN2's drain-induced shift, is confirmed, and the cascode has to hold
+       MN2's drain near 0.35 V (doc/failures.rst, "Reading that moves with the supply").
      - Supply bench (supply_sensitivity, stretch, every corner); `make supply-integrator` adds
        the integrator's share outside CI.
    * - 22

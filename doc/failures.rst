@@ -40,7 +40,7 @@ Bias current too low when cold
    slow_cold fell to 0.47 of typical. W/L = 20 keeps the pair in weak inversion and the current
    PTAT (0.74 uA at slow_cold, 1.43 uA at fast_hot).
 
-Reading that moves with the supply (open, stretch row, no attempt yet)
+Reading that moves with the supply (open, stretch row, first attempt)
    The supply bench reads -0.56 C/V at typical, -0.47 C/V at slow_cold and -0.74 C/V at fast_hot
    from the front end alone, against the 0.2 C/V stretch limit (`signoff sim` of the supply bench
    at each corner, extracted core, schematic elsewhere). From 1.7 to 1.9 V the small emitter's
@@ -54,6 +54,22 @@ Reading that moves with the supply (open, stretch row, no attempt yet)
    vpb, which follows the supply, while MN1 is a diode. An NMOS cascode on the pair (or a drain
    of MN2 held at the diode's level) is the fix to try; it moves the bias of every block, so it
    waits for a change of the core with its full set of runs.
+
+   First attempt, on the netlist only (a copy of build/xschem/bias.spice at 35b429f edited in a
+   scratch tree, nothing committed): an NMOS cascode between vpb and the drain of MN2 (20/1 um),
+   its gate at 1.36 V from a PMOS source mirrored from vpb into two stacked NMOS diodes (1/4 and
+   20/1 um). The supply bench at typical read 0.579 C/V against 0.559, and the start-up bench
+   still passed. An operating point at 1.7 and 1.9 V (typical, trim code 8, a deck of the front
+   end with the same header and netlist) shows why: vpb sits at only 0.433 and 0.631 V, because
+   the PMOS mirror (pfet_01v8, 4/8 um) needs 1.27 V of source-gate voltage at its 1 uA, so the
+   cascode has no headroom and the drain of MN2 still follows vpb (0.432 and 0.625 V). The
+   branch currents of MN1 and MN2 stay equal to 2e-5, and both rise together from 0.9909 to
+   1.0118 uA, 2.1 % per 0.2 V, while rt moves from 66.9 to 68.3 mV: the pair's own balance moves,
+   which is MN2's drain-induced threshold shift (L = 1 um) as its drain rises by 0.19 V, against
+   MN1 whose drain is its gate. So the cause is confirmed, and the cascode must hold the drain of
+   MN2 below vpb: a gate near 0.7 V from one diode with a low-Vt cascode (drain of MN2 near
+   0.35 V), or longer MN1 and MN2, or a PMOS mirror with a smaller source-gate voltage, which
+   the drawn units would have to follow since their sources mirror vpb.
 
 OTA and comparator
 ------------------
