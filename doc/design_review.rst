@@ -247,8 +247,10 @@ that mended them.
        integrator's change, make supply-integrator). The beta multiplier's NMOS pair
        has no cascode and the drain of MN2 sits at vpb, which follows the supply.
      - Not mended yet. A first cascode on MN2 failed for want of headroom (vpb is 0.43 V at
-       1.7 V); the cause, MN2's drain-induced shift, is confirmed, and the cascode has to hold
-       MN2's drain near 0.35 V (doc/failures.rst, "Reading that moves with the supply").
+       1.7 V); the cause, MN2's drain-induced shift, is confirmed. A low-Vt cascode with its gate
+       from one diode holds MN2's drain at 0.20 to 0.33 V and gives 0.03 to 0.08 C/V on a copy
+       of the netlist; it waits for the schematic and the full set of runs (doc/failures.rst,
+       "Reading that moves with the supply").
      - Supply bench (supply_sensitivity, stretch, every corner); `make supply-integrator` adds
        the integrator's share outside CI.
    * - 22

@@ -40,7 +40,7 @@ Bias current too low when cold
    slow_cold fell to 0.47 of typical. W/L = 20 keeps the pair in weak inversion and the current
    PTAT (0.74 uA at slow_cold, 1.43 uA at fast_hot).
 
-Reading that moves with the supply (open, stretch row, first attempt)
+Reading that moves with the supply (open, stretch row, two attempts, the second a fix on the netlist)
    The supply bench reads -0.56 C/V at typical, -0.47 C/V at slow_cold and -0.74 C/V at fast_hot
    from the front end alone, against the 0.2 C/V stretch limit (`signoff sim` of the supply bench
    at each corner, extracted core, schematic elsewhere). From 1.7 to 1.9 V the small emitter's
@@ -70,6 +70,18 @@ Reading that moves with the supply (open, stretch row, first attempt)
    MN2 below vpb: a gate near 0.7 V from one diode with a low-Vt cascode (drain of MN2 near
    0.35 V), or longer MN1 and MN2, or a PMOS mirror with a smaller source-gate voltage, which
    the drawn units would have to follow since their sources mirror vpb.
+
+   Second attempt, again on a copy of the netlist only: the cascode on MN2 as nfet_01v8_lvt
+   20/1 um, its gate at vcn from one diode-connected nfet_01v8 1/4 um fed by a pfet_01v8 4/8 um
+   mirrored from vpb. The supply bench reads 0.054 C/V at typical, 0.030 at slow_cold and 0.080
+   at fast_hot (against 0.559, 0.469 and 0.742), inside the 0.2 C/V stretch limit at every
+   corner, and the start-up bench passes at the three corners and the four crossing corners. At
+   1.7 V the drain of MN2 sits at 0.197, 0.246 and 0.326 V (typical, slow_cold, fast_hot) with
+   vpb at 0.437, 0.381 and 0.487 V, so the cascode keeps at least 0.135 V; the reference current
+   moves by 0.12 to 0.15 % per 0.2 V (2.1 % before), and at typical it is 3.4 % lower (0.958 uA),
+   about one trim code. The extra branch draws about 1 uA. It is not in the schematic yet: it
+   moves the bias of every block, so it goes in with the fixed line regenerated and the accuracy,
+   crossing, mismatch and CI runs redone.
 
 OTA and comparator
 ------------------
