@@ -78,10 +78,12 @@ Reading that moves with the supply (open, stretch row, two attempts, the second 
    corner, and the start-up bench passes at the three corners and the four crossing corners. At
    1.7 V the drain of MN2 sits at 0.197, 0.246 and 0.326 V (typical, slow_cold, fast_hot) with
    vpb at 0.437, 0.381 and 0.487 V, so the cascode keeps at least 0.135 V; the reference current
-   moves by 0.12 to 0.15 % per 0.2 V (2.1 % before), and at typical it is 3.4 % lower (0.958 uA),
+   moves by 0.12 to 0.15 % per 0.2 V (2.1 % in the first attempt), and at typical and 1.7 V it is 0.958 uA
+   against 0.991 uA with the drain at vpb (the first attempt), 3.4 % lower,
    about one trim code. The extra branch draws about 1 uA. It is not in the schematic yet: it
    moves the bias of every block, so it goes in with the fixed line regenerated and the accuracy,
-   crossing, mismatch and CI runs redone.
+   crossing, mismatch and CI runs redone. The netlist edits and the operating-point deck were made
+   by scripts outside the repository.
 
 OTA and comparator
 ------------------
