@@ -431,7 +431,10 @@ CI over its time and CPU budget (met)
    bits equal the circuit's in all 128 cycles, and after the first cycle (which follows the reset
    cycle and is 0.18 to 0.37 mV off the fitted step) each step is within 88 uV of the step the
    fitted figures give for its kind, the kind before and its DEM state, with means of -3 to
-   +70 uV and spreads of 4 to 14 uV a kind.
+   +70 uV and spreads of 4 to 14 uV a kind. A second fresh-clone run, at 35b429f (documentation,
+   tables and the plot script's title on top of 7c6e6c8), passed with the same figures in 22.0
+   minutes and 143 CPU-minutes (141.4 user, 1.3 system), the conversions taking 18.9 to 19.9
+   minutes and power 18.6.
 
 Accuracy run over CI's budget (open, first attempt)
    One accuracy run (a part: front-end sweep, integrator runs at -40, 30 and 100 C, trim and
