@@ -103,11 +103,10 @@ specification's rows, copied unchanged into signoff/mastif.limits.toml. Its last
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list, signoff/pending, which CI prints. `.ci/run` builds from source, runs the tests
 and `signoff run` on every configuration in signoff/. On a fresh clone, with an empty HOME, it
-took 19.9 minutes and 124 CPU-minutes on 8 cores at 7c6e6c8 and 22.0 minutes and 143 CPU-minutes
-at 35b429f (28.6 to 33.7 minutes and 158 to
-184 CPU-minutes in three runs before the conversion bench ran its integrator fit beside its
-whole-circuit run); the longest runs are the three whole-circuit conversions and the power
-bench, about 17.5 minutes each. The accuracy bench's 90 runs do not fit this budget and run
+took 19.9 minutes and 124 CPU-minutes on 8 cores at 7c6e6c8 and 22.0 minutes and 143
+CPU-minutes at 35b429f (28.6 to 33.7 minutes and 158 to 184 CPU-minutes in three runs before
+the conversion bench ran its integrator fit beside its whole-circuit run); the longest runs are
+the three whole-circuit conversions and the power bench, 17.5 to 20 minutes each. The accuracy bench's 90 runs do not fit this budget and run
 outside CI (`make accuracy`, doc/failures.rst).
 
 ## Layout of the repository
