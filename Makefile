@@ -184,6 +184,23 @@ readout-line: deps all
 	signoff sim -j 1 $(ACCURACY) accuracy --corner typical --samples 0 --out $(SWEEP_DIR)/nominal
 	python3 tools/readout_line.py --part $(NOMINAL_PART)
 
+# behavioural model of the macro in Icarus, first counts against the Python model
+BEHAVIOURAL_SOURCES := model/verilog/mastif.sv rtl/mastif_ctrl.sv tests/logic/tb_mastif.sv
+
+.PHONY: behavioural behavioural-table
+$(BUILD)/behavioural/tb.vvp: $(BEHAVIOURAL_SOURCES) model/verilog/mastif_figures.svh
+	@mkdir -p $(BUILD)/behavioural
+	$(IVERILOG) -I model/verilog -o $@ -s tb_mastif $(BEHAVIOURAL_SOURCES) $(HD_VERILOG)
+
+behavioural: deps $(BUILD)/behavioural/tb.vvp
+	cd $(BUILD)/behavioural && vvp -n tb.vvp > tb.log
+	python3 tools/behavioural_check.py --log $(BUILD)/behavioural/tb.log
+
+# the model's VBE, dVBE and integrator figures, from the nominal part at typical
+behavioural-table: deps all
+	signoff sim -j 1 $(ACCURACY) accuracy --corner typical --samples 0 --out $(SWEEP_DIR)/nominal
+	python3 tools/behavioural_table.py --part $(NOMINAL_PART)
+
 # power and wakeup at typical with the step bound of CI and one ten times smaller
 REFINE := sweeps/refine.toml
 REFINE_RUNS := $(foreach bench,power wakeup,$(foreach step,5n 0.5n,$(SWEEP_DIR)/refine/$(bench).$(step).status))
