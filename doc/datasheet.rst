@@ -84,6 +84,80 @@ single conversions included.
 
 The DEM-averaged current ratio is set before trim and does not depend on the code.
 
+Behavioural model
+-----------------
+
+For a chip's digital simulation we provide model/verilog/mastif.sv, a simulation-only
+SystemVerilog module named mastif with the macro's pins. It runs the controller RTL itself, so
+the wake-up sequence, the conversion length, the DEM pointer and the timing of count, ready and
+bs follow the real logic. Around the controller the bias start, the phase generator and the
+comparator are delays. The modulator is the first-order loop of the Python model, computed in
+real numbers: each cycle the integrator adds 4 dVBE or takes away VBE/4, with the integrator's
+after-kind gains and its error per volt of held output, and the comparator reads the sign at the
+strobe.
+
+VBE and dVBE are those of the nominal part at the typical corner, for each trim code, averaged
+over the twelve DEM states (which differ by at most 0.012 mV) and taken from a cubic spline
+through -40, -5, 30, 65 and 100 C. The integrator figures are interpolated linearly between -40,
+30 and 100 C. The figures come from the accuracy bench (schematic with the extracted core) at
+a78da23 and are written to model/verilog/mastif_figures.svh by ``make behavioural-table``. The
+delays were measured at typical in the wakeup bench's deck at a78da23, run by hand to 16 us
+with clk, p1, bs, the strobe and the comparator output saved, from clk or en crossing half the
+supply. That run ends before the first conversion does, so count and ready take the delay of
+int_rst, which leaves a flip-flop on the same p1 edge through one more buffer.
+
+The model leaves out noise, mismatch, the supply and the process corners. Every instance is the
+nominal typical part, so a count depends only on the temperature and the trim code. vdd and vss
+are inout ports that the model never reads, to be tied to the chip's supply nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - TEMPERATURE_C
+     - 27.0
+     - die temperature at time zero (C)
+   * - BIAS_START_NS
+     - 168.0
+     - en rising to bias_ok, which releases the controller's reset
+   * - P1_RISE_NS
+     - 54.4
+     - clk rising to count and ready
+   * - P1_FALL_NS
+     - 23.3
+     - clk falling to bs
+   * - STROBE_NS
+     - 7.3
+     - clk rising to the comparator's decision
+
+The temperature is a real variable of the instance, so the pin list stays that of the macro. A
+testbench sets it with the task set_temperature, and the next integrating cycle uses the new
+value. A change in the middle of a conversion gives a count between the two, as the part would.
+Outside -40 to 100 C the model warns once and uses the figures at the nearer end. The trim pins
+act as on the part, and an unknown trim bit makes bs and the next count unknown. For example:
+
+.. code-block:: systemverilog
+
+   mastif #(.TEMPERATURE_C(85.0)) sensor (
+       .vdd(vdd), .vss(vss), .clk(clk), .en(en), .trim(4'd7),
+       .bs(bs), .count(count), .ready(ready));
+
+   initial begin
+     @(posedge sensor.ready);
+     sensor.set_temperature(-10.0);
+   end
+
+The model compiles in Icarus with the kit's functional cell models, as the controller does:
+``iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -I model/verilog`` with model/verilog/mastif.sv,
+rtl/mastif_ctrl.sv, and primitives.v and sky130_fd_sc_hd.v from the kit's sky130_fd_sc_hd
+library. ``make behavioural`` runs one conversion from standby at each of -40, 30 and 100 C and
+codes 0, 8 and 15 and compares the first count with the Python model fed with the same figures,
+within one count. At 64bc83b all nine counts were equal (1633, 2082 and 2525 at code 8, which
+read -40.44, 30.05 and 99.60 C on the fixed line). The first ready came 4106.6 us after en rose
+in the middle of a clock cycle, and count, ready and bs moved at the delays of the table.
+
 Results
 -------
 

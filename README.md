@@ -93,6 +93,7 @@ Longer runs stay out of CI, and each writes its results and failures under build
 | `make refine` | power and wakeup at typical with a ten times smaller step bound, about 85 CPU-minutes | doc/failures.rst |
 | `make supply-integrator` | the supply bench with the integrator fitted at 1.7 and 1.9 V as well, at the three corners | doc/failures.rst |
 | `make readout-line` | the nominal part at typical, then the fixed read-out line from it | model/mastif_model/fixed_line.py |
+| `make behavioural-table` | the nominal part at typical, then the behavioural model's figures from it | model/verilog/mastif_figures.svh |
 | `make flow` | the controller through the stock OpenROAD flow (CI runs it as the flow bench) | doc/flow.rst |
 
 ## Sign-off
@@ -118,7 +119,7 @@ outside CI (`make accuracy`, doc/failures.rst).
 | rtl/ | the conversion controller in SystemVerilog and its synthesis script |
 | flow/ | settings, constraints and timing script of the controller's OpenROAD flow |
 | benches/ | ngspice benches and the whole-circuit conversion script |
-| model/ | the Python model of the modulator and its read-out |
+| model/ | the Python model of the modulator and its read-out, and the behavioural SystemVerilog model of the macro (`make behavioural` checks it in Icarus, doc/datasheet.rst) |
 | tests/ | controller testbench, unit tests of the tools, planted faults |
 | tools/ | netlist converters used by the build, and the flow script |
 | sweeps/ | configurations of the runs kept out of CI, which add corners, a bench or a longer time limit |
