@@ -69,11 +69,11 @@ def pwl(times_levels):
     return f"pwl({points})"
 
 
-def control_waves(bits, vdd):
+def control_waves(bits, vdd, start_us=START_US, reset_cycles=RESET_CYCLES):
     """PWL sources for int_rst, bs, sel0..5, swap and vsel0..15 over the reset and integrating cycles."""
     states, units = dem_sequence(bits)
-    start_ns = START_US * 1000
-    cycle_start = [start_ns + 1000 * (RESET_CYCLES + n) for n in range(len(bits))]
+    start_ns = start_us * 1000
+    cycle_start = [start_ns + 1000 * (reset_cycles + n) for n in range(len(bits))]
     levels = {name: [] for name in ["int_rst", "bs", "swap"] + [f"sel{u}" for u in range(6)]
               + [f"vsel{u}" for u in range(16)]}
 
@@ -178,12 +178,23 @@ def integrator_figures(header, netlist, work, vdd, vbe, dvbe, cycles=CYCLES, see
                                      capacitors, set_vdd))
     text = run_ngspice(deck, os.path.join(work, f"{name}.log"), timeout_s=1800)
     printed_values(text, ["integrator_done"])
-    weights = None
-    if capacitors:
-        names = [f"cap_{side}{unit}" for side in "pn" for unit in range(16)]
-        values = printed_values(text, names)
-        weights = capacitor_weights([values[f"cap_p{unit}"] for unit in range(16)],
-                                    [values[f"cap_n{unit}"] for unit in range(16)])
+    weights = printed_weights(text) if capacitors else None
+    return fit_run(data, bits, vdd, vbe, dvbe, weights)
+
+
+def printed_weights(text):
+    """The sixteen slices' weights from the capacitors that a deck printed."""
+    names = [f"cap_{side}{unit}" for side in "pn" for unit in range(16)]
+    values = printed_values(text, names)
+    return capacitor_weights([values[f"cap_p{unit}"] for unit in range(16)],
+                             [values[f"cap_n{unit}"] for unit in range(16)])
+
+
+def fit_run(data, bits, vdd, vbe, dvbe, weights=None, skip=0, least=3):
+    """Figures and summary of one forced-sequence run from its wrdata file (gck, bs, int_rst, diff).
+
+    The first skip integrating cycles are left out of the fit, and every kind needs least cycles.
+    """
     time, (gck, bs, int_rst, output) = read_wrdata(data, 4)
     run_bits, outputs, resets = read_cycles(time, gck, bs, int_rst, output, vdd)
     starts = [i for i in range(1, len(resets)) if resets[i - 1] == 1 and resets[i] == 0]
@@ -197,7 +208,11 @@ def integrator_figures(header, netlist, work, vdd, vbe, dvbe, cycles=CYCLES, see
     states, units = dem_sequence(bits)
     previous = np.concatenate(([0], bits[:-1]))
     unit_weights = None if weights is None else weights[units]
-    figures, residual = fit_integrator(bits, previous, window_outputs, states, vbe, dvbe, unit_weights)
+    if not 0 <= skip < len(bits):
+        raise ValueError(f"cannot leave out {skip} of {len(bits)} cycles")
+    fitted = slice(skip, None)
+    figures, residual = fit_integrator(bits[fitted], previous[fitted], window_outputs[skip:], states[fitted],
+                                       vbe, dvbe, None if unit_weights is None else unit_weights[fitted], least)
     summary = dict(residual=residual, held_min=float(window_outputs[:-1].min()),
                    held_max=float(window_outputs[:-1].max()),
                    kinds={f"{('dvbe', 'vbe')[b]}_after_{('dvbe', 'vbe')[p]}": int(np.count_nonzero((bits == b) & (previous == p)))

@@ -121,7 +121,7 @@ def steps_of_run(bits, outputs):
     return steps[bits == 0].mean(), -steps[bits == 1].mean()
 
 
-def fit_integrator(bits, previous_bits, outputs, states, vbe, dvbe, vbe_weights=None):
+def fit_integrator(bits, previous_bits, outputs, states, vbe, dvbe, vbe_weights=None, least=3):
     """Gains and eps of the integrator from a run with a known bit sequence.
 
     Each cycle's step is modelled as gain(kind, kind before) x ideal step of its DEM state at the
@@ -129,7 +129,8 @@ def fit_integrator(bits, previous_bits, outputs, states, vbe, dvbe, vbe_weights=
     squares. A step that does not depend on the bit cannot be told apart from the gains, since
     every cycle is of one of the four kinds, so the gains take it in. outputs[0] is the output
     before the first cycle. vbe_weights, one a cycle, scale the ideal VBE steps by the weight of
-    the capacitors that took them. Returns the figures and the rms residual of the steps (V).
+    the capacitors that took them. Every kind needs least cycles. Returns the figures and the rms
+    residual of the steps (V).
     """
     bits = np.asarray(bits)
     previous_bits = np.asarray(previous_bits)
@@ -150,8 +151,8 @@ def fit_integrator(bits, previous_bits, outputs, states, vbe, dvbe, vbe_weights=
     columns = []
     for bit, previous in kinds:
         chosen = (bits == bit) & (previous_bits == previous)
-        if np.count_nonzero(chosen) < 3:
-            raise ValueError(f"fewer than three cycles of kind {bit} after {previous}")
+        if np.count_nonzero(chosen) < max(least, 2):
+            raise ValueError(f"fewer than {max(least, 2)} cycles of kind {bit} after {previous}")
         ideal = np.where(bit, -TRANSFER_VBE * vbe_weights * vbe[states], TRANSFER_DVBE * dvbe[states])
         columns.append(np.where(chosen, ideal, 0.0))
     held = outputs[:-1]

@@ -115,3 +115,51 @@ def test_sweep_line_with_a_note_after_it_is_read():
     lines[index] += "Note: Starting dynamic gmin stepping"
     vbe, _ = read_sweep("\n".join(lines))
     assert vbe[10, 0, 10] == pytest.approx(0.7 + 0.002 * 40 / 35 + 0.010 + 1e-4, abs=2e-6)
+
+
+def ideal_outputs(bits, vbe, dvbe, first_error=0.0, eps=0.0):
+    states, _ = dem_sequence(bits)
+    outputs = [0.0]
+    for cycle, (bit, state) in enumerate(zip(bits, states)):
+        step = -TRANSFER_VBE * vbe[state] if bit else TRANSFER_DVBE * dvbe[state]
+        outputs.append(outputs[-1] + step + eps * outputs[-1] + (first_error if cycle == 0 else 0.0))
+    return np.array(outputs), states
+
+
+def test_the_cycle_after_reset_is_left_out_of_the_fit():
+    vbe, dvbe = np.full(12, 0.66), np.full(12, 0.0425)
+    bits = np.array([0, 1, 1, 0, 0, 1, 1, 0, 0, 1, 0, 1, 0, 0, 1])
+    # the first step 0.4 mV long, as the cycle after the reset cycle is in the circuit
+    outputs, states = ideal_outputs(bits, vbe, dvbe, first_error=4e-4, eps=-0.001)
+    previous = np.concatenate(([0], bits[:-1]))
+    whole, _ = fit_integrator(bits, previous, outputs, states, vbe, dvbe, least=2)
+    left_out, residual = fit_integrator(bits[1:], previous[1:], outputs[1:], states[1:], vbe, dvbe, least=2)
+    assert residual < 1e-9
+    assert left_out["gain_dvbe_after_dvbe"] == pytest.approx(1.0, abs=1e-9)
+    assert left_out["eps"] == pytest.approx(-0.001, abs=1e-9)
+    assert abs(whole["gain_dvbe_after_dvbe"] - 1) > 5e-4
+    with pytest.raises(ValueError):
+        fit_integrator(bits[1:], previous[1:], outputs[1:], states[1:], vbe, dvbe)
+
+
+def test_one_deck_loads_each_temperature_and_its_waves():
+    from accuracy import INTEGRATOR_TEMPERATURES_C, integrator_runs_deck
+    vbe, dvbe = np.full(12, 0.66), np.full(12, 0.0425)
+    bits = [np.array([0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 1]), np.array([0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 1]),
+            np.array([0, 1, 0, 1, 1, 0, 0, 1, 1, 0, 1])]
+    runs = [(t, b, f"/x/integrator_{t}.data") for t, b in zip(INTEGRATOR_TEMPERATURES_C, bits)]
+    deck = integrator_runs_deck("/corner/header.spice", "/corner/cells.spice", runs, 1.8)
+    lines = deck.splitlines()
+    temperatures = [line for line in lines if line.startswith("option temp=")]
+    assert temperatures == [f"option temp={t}" for t in INTEGRATOR_TEMPERATURES_C]
+    # the second run repeats the first's bits, so its waves stay; the third changes bs
+    first_alter = next(i for i, line in enumerate(lines) if line.startswith("alter"))
+    assert first_alter > lines.index("option temp=30")
+    assert any(line.startswith("alter @vbs[pwl] = [ ") for line in lines)
+    assert sum(line.startswith("tran ") for line in lines) == 3
+    assert sum(line.startswith("wrdata /x/integrator_") for line in lines) == 3
+    assert "xbbs bs_in 0 0 vdd vdd bs sky130_fd_sc_hd__buf_2" in lines
+    # each run stops a tenth of a microsecond after its last cycle
+    shorter = integrator_runs_deck("/h", "/n", [runs[0], (100, bits[2][:9], "/x/y.data")], 1.8)
+    stops = [line.split()[2] for line in shorter.splitlines() if line.startswith("tran ")]
+    assert stops == ["12.600u", "10.600u"]
