@@ -14,7 +14,7 @@
 .include $ROOT/build/ctrl/mastif_ctrl.spice
 .include $ROOT/benches/mastif_tb.spice
 
-.save i(vsup) v(vdd) v(xdut.int_rst)
+.save i(vsup) v(vdd) v(xdut.int_rst) v(xdut.xfe.vpb) v(xdut.gck)
 .control
 tran 1n 17.5u 0 $&tmax_step
 let idd = -i(vsup)
@@ -27,5 +27,17 @@ let t_stop = t_run + 5u
 meas tran idd_avg avg idd from=$&t_start to=$&t_stop
 let idd_ua = idd_avg * 1e6
 echo "idd_ua = $&idd_ua"
+* wake-up with the kit-cell controller, measured as the wakeup bench does with the co-simulated one
+meas tran vpb_final find v(xdut.xfe.vpb) at=17.5u
+let vpb_error = abs(v(xdut.xfe.vpb) - vpb_final)
+let unsettled = (vpb_error gt 0.34m) * time
+let t_bias = vecmax(unsettled)
+let t_from = t_run
+if t_bias > t_run
+  let t_from = t_bias
+end
+meas tran t_decide when v(xdut.gck)=$&vhalf rise=1 td=$&t_from
+let t_wake_us = (t_decide - 1u) * 1e6
+echo "t_wake_us = $&t_wake_us"
 .endc
 .end

@@ -1,18 +1,16 @@
 * Mastif wake-up: en rising to a settled bias and the first valid comparator decision
-* The controller is the synthesised one, as kit cells.
+* The controller is the RTL co-simulated in Icarus behind kit-cell pin buffers; its figure is the
+* bias settling and eight clock cycles. The power and standby benches keep the kit-cell controller.
 
 .param ten=1u en_level={vdd} toff=1
-* Largest time step. The flip-flops' inner nodes hold too little charge for the truncation-error
-* control, so a step that jumps across a p1 edge can leave them toggled before the edge (a short
-* deck of the controller and the phase generator lost wake counts with trtol = 1 alone). trtol = 1
-* and breakpoints every 0.5 ns through the p1 edges of every corner keep the steps short there.
+* Largest time step, trtol = 1 and breakpoints every 0.5 ns through the p1 edges, as in the
+* conversion bench, so that the phase generator's edges are resolved where the controller samples.
 .param tmax=5n
 .csparam tmax_step={tmax}
 .options trtol=1
-* KLU factors this 17 000-equation matrix in 40 % of the time of the default sparse solver
 .options klu
 .include $ROOT/benches/edge_steps.spice
-.include $ROOT/build/ctrl/mastif_ctrl.spice
+.include $ROOT/build/ctrl/mastif_ctrl_cosim.spice
 .include $ROOT/benches/mastif_tb.spice
 
 
