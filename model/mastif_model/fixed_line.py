@@ -4,8 +4,8 @@
 # The nominal part's front end and integrator are read from part.json, which the accuracy bench
 # writes (signoff sim sweeps/accuracy.toml accuracy --corner typical --samples 0, schematic with
 # the extracted core). Trimmed at 30 C to the code whose reading is nearest TRIM_READING_C, this
-# part reads between -0.249 and +0.283 C off from -40 to 100 C (residue-corrected).
+# part reads between -0.235 and +0.270 C off from -40 to 100 C (residue-corrected).
 
-SLOPE_C = 643.0688
-OFFSET_C = -296.8245
-TRIM_READING_C = 30.191
+SLOPE_C = 643.1794
+OFFSET_C = -296.8965
+TRIM_READING_C = 30.190
