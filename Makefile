@@ -231,6 +231,27 @@ supply-integrator-runs: $(SUPPLY_RUNS)
 $(SWEEP_DIR)/supply/%.status: FORCE
 	$(call sweep_run,signoff sim -j 1 $(SUPPLY) $(call bench_of,$*) --corner $(call corner_of,$*) --out $(SWEEP_DIR)/supply/$*)
 
+# supply current converting (power bench) and in standby at the three corners, two runs side by side
+CURRENT := sweeps/current.toml
+CURRENT_BENCHES := power standby
+CURRENT_RUNS := $(foreach bench,$(CURRENT_BENCHES),$(ACCURACY_CORNERS:%=$(SWEEP_DIR)/current/$(bench).%.status))
+CURRENT_TABLE := python3 tools/current_table.py --config $(CURRENT) --runs $(SWEEP_DIR)/current \
+	--benches "$(CURRENT_BENCHES)" --corners "$(ACCURACY_CORNERS)" --output doc/current_table.rst
+
+.PHONY: current current-runs current-table
+current: deps all
+	$(MAKE) -j 2 --no-print-directory current-runs
+	$(CURRENT_TABLE)
+	$(call sweep_check,$(CURRENT_RUNS))
+
+current-table:
+	$(CURRENT_TABLE)
+
+current-runs: $(CURRENT_RUNS)
+
+$(SWEEP_DIR)/current/%.status: FORCE
+	$(call sweep_run,signoff sim -j 1 $(CURRENT) $(call bench_of,$*) --corner $(call corner_of,$*) --out $(SWEEP_DIR)/current/$*)
+
 # the datasheet's table of rows, from a signoff run of signoff/mastif.toml and make accuracy
 SIGNOFF_VALUES := $(BUILD)/signoff/mastif/spec/values.csv
 SIGNOFF_RUN := signoff run signoff/mastif.toml
