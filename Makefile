@@ -252,12 +252,12 @@ current-runs: $(CURRENT_RUNS)
 $(SWEEP_DIR)/current/%.status: FORCE
 	$(call sweep_run,signoff sim -j 1 $(CURRENT) $(call bench_of,$*) --corner $(call corner_of,$*) --out $(SWEEP_DIR)/current/$*)
 
-# the datasheet's table of rows, from a signoff run of signoff/mastif.toml and make accuracy
+# the table of rows in the datasheet and in the README, from a signoff run of signoff/mastif.toml and make accuracy
 SIGNOFF_VALUES := $(BUILD)/signoff/mastif/spec/values.csv
 SIGNOFF_RUN := signoff run signoff/mastif.toml
 .PHONY: datasheet-table
 datasheet-table:
-	python3 tools/datasheet_table.py --config $(ACCURACY) --output doc/datasheet_table.rst \
+	python3 tools/datasheet_table.py --config $(ACCURACY) --output doc/datasheet_table.rst --readme README.md \
 	  --run "$(SIGNOFF_RUN)=$(SIGNOFF_VALUES)" \
 	  $(foreach corner,$(ACCURACY_CORNERS),--run "make accuracy=$(SWEEP_DIR)/accuracy/accuracy.$(corner)/spec/values.csv")
 

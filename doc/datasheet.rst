@@ -166,7 +166,7 @@ margin. "Schematic with the extracted core" means units and pnp_pair from their 
 with extracted capacitances and every other block from its schematic, which is how every
 whole-circuit bench simulates the macro. Model rows run the cycle-by-cycle model on figures that
 the same netlists give. The table is written by tools/datasheet_table.py from the values of the
-runs named in its last column.
+runs named in its last column, and the same run of the tool writes it into the README.
 
 .. include:: datasheet_table.rst
 

@@ -30,34 +30,52 @@ capacitor, so their mismatch averages out of the ratios.
 
 ## Results
 
-Each row names the run that made it and whether it comes from the schematic or the extracted
-layout. "Extracted core" means units and pnp_pair from their Magic layouts with extracted
-capacitances and every other block from its schematic; every whole-circuit bench is simulated so.
-Rows that are not met, and figures not yet measured, stand in signoff/pending.
+The table below holds every row of the specification with its figure at each corner and its
+least margin, and is the same table as the datasheet's. "Schematic with the extracted core" means
+units and pnp_pair from their Magic layouts with extracted capacitances and every other block
+from its schematic, which is how every whole-circuit bench is simulated. `make datasheet-table`
+writes both tables from the values.csv of the runs named in the last column. Rows that are not
+met, and figures not yet measured, stand in signoff/pending.
 
-| Row | Limit | Typical | Slow, cold | Fast, hot | Run |
-|---|---|---|---|---|---|
-| Function: residue-corrected mu against the model fed with the same corner's block figures | at most 0.001 | 4.5e-5 | 1.0e-4 | 1.6e-5 | conversion bench, `.ci/run` at 7c6e6c8, extracted core |
-| Decisions against the sign of the integrator output (of 127), output range | 0 | 0, -0.16 to +0.17 V | 0, -0.18 to +0.13 V | 0, -0.13 to +0.21 V | same runs |
-| Ratio: DEM-averaged current ratio, 10 mismatch samples | 4.9975 to 5.0025 | 4.99996 to 5.00019 | 4.99995 to 5.00032 | 4.99996 to 5.00011 | `signoff run signoff/core.toml`, extracted core |
-| Off-switch leakage, share of the unit current | at most 0.005 % | | | 3.0e-5 % | `signoff run signoff/core.toml`, extracted core |
-| Standby current, en low, clock running | at most 2 uA | | | 0.43 uA | standby bench, `.ci/run` at 7c6e6c8, extracted core |
-| Wake-up, en to the first valid decision, kit-cell controller | at most 20 us | 12.0 us | 12.0 us | 12.0 us | wakeup bench, `.ci/run` at 7c6e6c8, extracted core |
-| Converting current, kit-cell controller, four cycles | at most 70 uA | 39.0 uA | | | power bench, `.ci/run` at 7c6e6c8, extracted core |
-| Bias start-up error, supply ramp and en | -2 to 2 % | -0.00005 % | 0.00005 % | -0.0007 % | startup bench, schematic |
-| OTA loop phase margin, worst configuration | at least 60 deg | 94.3 | 103.6 | 89.5 | stability bench, `.ci/run` at 7c6e6c8, schematic |
-| CMFB phase margin | at least 45 deg | 87.2 | 90.7 | 85.8 | same runs |
-| Comparator: decisions from +-1 to +-50 mV after each sign, wrong / slowest | 0 wrong, at most 100 ns | 0, 0.60 ns | 0, 1.18 ns | 0, 0.44 ns | comparator bench, `.ci/run` at 7c6e6c8, schematic; 0 wrong at the four crossing corners too (doc/failures.rst) |
-| Integrator: after-kind step gains, eps per volt of held output | (aim: within 0.1 %, 0.001/V) | 0.99863 to 1.0004, -0.00037 | 0.99852 to 1.0029, -0.00037 | 0.99898 to 0.99970, -0.00051 | integrator bench, `signoff sim` at f44224c, extracted core |
-| Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus testbench |
-| Controller layout: worst setup and hold slack, routed, 5 % derate (ss at -40 C and 1.60 V, ff at 100 C and 1.95 V) | at least 0 ns, at least 0 ns | | 297.7 ns, 0.172 ns | 299.3 ns, 0.145 ns | flow bench (stock OpenROAD flow), `signoff sim`, doc/flow.rst |
-| Controller layout: detailed-route DRC violations | 0 | 0 | | | same run |
-| Resolution: rms of one 4096-cycle conversion, quantization and .noise estimate | at most 0.1 C | 0.0525 C | 0.0500 C | 0.0548 C | resolution bench, `.ci/run` at 7c6e6c8, model with .noise of the schematic and extracted core |
-| Front end alone after trim at 30 C, ideal integrator, -40 to 100 C | at most 1.5 C | 0.40 C | 0.37 C | 0.49 C | same runs, model (fixed line of f44224c) |
-| Inaccuracy after trim at 30 C, 30 mismatch samples, mean + 3 sigma | at most 1.5 C | 0.750 C | 0.720 C | 0.831 C | accuracy bench, `make accuracy` at f44224c (outside CI, so pending), model fed by the schematic and extracted core, doc/accuracy.rst |
-| Inaccuracy, stretch | at most 0.5 C | 0.750 C | 0.720 C | 0.831 C | same runs |
-| Supply sensitivity (stretch), change of the reading from 1.7 to 1.9 V | at most 0.2 C/V | 0.56 C/V | 0.47 C/V | 0.74 C/V | supply bench, `.ci/run` at 7c6e6c8, model fed by the front end's schematic and extracted core, ideal integrator (missed, pending); 0.40, 0.13 and 0.33 C/V with the integrator fitted at each supply, `make supply-integrator` |
+<!-- results: written by tools/datasheet_table.py from the runs named in its last column -->
 
+| Row | Limit | typical | slow_cold | fast_hot | Margin | Source | Run |
+|---|---|---|---|---|---|---|---|
+| comparator_decisions | at most 0 | 0 | 0 | 0 | 0 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| comparator_time | at most 100 ns | 0.600 | 1.18 | 0.440 | 98.8 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| frontend_inaccuracy | at most 1.5 C | 0.403 | 0.367 | 0.488 | 1.01 | model fed by the front end's schematic and extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| function_typical | at most 0.001 | 4.51e-05 |  |  | 0.000955 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| function | at most 0.001 | 4.51e-05 | 0.000102 | 1.56e-05 | 0.000898 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| ratio | 4.9975 to 5.0025 | 5.0002 | 5.0003 | 5.0001 | 0.00218 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| standby | at most 2 uA |  |  | 0.427 | 1.57 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| wakeup | at most 20 us | 12.0 | 12.0 | 12.0 | 8.00 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| power | at most 70 uA | 39.0 |  |  | 31.0 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| startup | -2 to 2 % | 0.000239 | 4.31e-05 | 3.75e-05 | 2.00 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| ota_stability | at least 60 deg | 94.3 | 104 | 89.5 | 29.5 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| cmfb_stability | at least 45 deg | 87.2 | 90.7 | 85.8 | 40.8 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| inaccuracy | at most 1.5 C | 0.750 | 0.720 | 0.831 | 0.669 | model fed by the blocks' schematics and the extracted core | make accuracy at f44224c |
+| inaccuracy_stretch (stretch) | at most 0.5 C | 0.750 | 0.720 | 0.831 | -0.331 | model fed by the blocks' schematics and the extracted core | make accuracy at f44224c |
+| resolution | at most 0.1 C | 0.0525 | 0.0500 | 0.0548 | 0.0452 | model with .noise of the schematics and the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| supply_sensitivity (stretch) | at most 0.2 C/V | 0.559 | 0.469 | 0.742 | -0.542 | model fed by the front end's schematic and extracted core, ideal integrator | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| logic_bench | at most 0 | 0 |  |  | 0 | RTL and kit cell models in Icarus | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| logic_reset | at most 0 | 0 |  |  | 0 | RTL and kit cell models in Icarus | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| logic_setup_slack | at least 0 ns | 298 |  |  | 298 | routed controller (OpenROAD) | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| logic_hold_slack | at least 0 ns | 0.145 |  |  | 0.145 | routed controller (OpenROAD) | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| logic_route | at most 0 | 0 |  |  | 0 | routed controller (OpenROAD) | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+
+<!-- end of results -->
+
+The figures below are not rows of the specification and are kept by hand.
+
+| Figure | Typical | Slow, cold | Fast, hot | Run |
+|---|---|---|---|---|
+| Decisions against the sign of the integrator output (of 127), output range | 0, -0.16 to +0.17 V | 0, -0.18 to +0.13 V | 0, -0.13 to +0.21 V | conversion bench, `.ci/run` at 7c6e6c8, schematic with the extracted core |
+| Ratio over its 10 mismatch samples | 4.99996 to 5.00019 | 4.99995 to 5.00032 | 4.99996 to 5.00011 | `signoff run signoff/core.toml`, extracted core |
+| Off-switch leakage, share of the unit current (at most 0.005 %) | | | 3.0e-5 % | `signoff run signoff/core.toml`, extracted core |
+| Integrator after-kind step gains (aim within 0.1 %), eps per volt of held output (aim 0.001/V) | 0.99863 to 1.0004, -0.00037 | 0.99852 to 1.0029, -0.00037 | 0.99898 to 0.99970, -0.00051 | integrator bench, `signoff sim` at f44224c, schematic with the extracted core |
+| Supply sensitivity with the integrator fitted at each supply | 0.40 C/V | 0.13 C/V | 0.33 C/V | `make supply-integrator` on the tree committed as a33b5a8, model fed by the schematic and extracted core |
+
+The comparator decided every case rightly at the four crossing corners too (doc/failures.rst).
 Area of the drawn core: units 4136.5 um2, pnp_pair 295.6 um2 (`signoff run signoff/core.toml`).
 The crossing corners (supply against process, passives against transistors) and the mismatch
 runs of the whole circuit, the comparator and the integrator are in doc/crossings.rst, with their
