@@ -170,6 +170,18 @@ runs named in its last column, and the same run of the tool writes it into the R
 
 .. include:: datasheet_table.rst
 
+Supply current
+--------------
+
+The specification holds the converting current at the typical corner and the standby current at
+fast_hot. We run both benches at all three corners as well, to show how the current moves with
+the corner. The converting figure is the average over four clock cycles after wake-up with the
+kit-cell controller, and the standby figure is the average from 9 to 14 us of a transient with en
+low and the clock running. Both come from the schematic with the extracted core. ``make current``
+runs the six benches and writes the table, and a power run takes about 17 CPU-minutes.
+
+.. include:: current_table.rst
+
 Curves
 ------
 

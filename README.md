@@ -110,6 +110,7 @@ Longer runs stay out of CI, and each writes its results and failures under build
 | `make crossings`, `make mismatch` | block benches at four crossing corners, mismatch runs at typical | doc/crossings.rst |
 | `make refine` | power and wakeup at typical with a ten times smaller step bound, about 85 CPU-minutes | doc/failures.rst |
 | `make supply-integrator` | the supply bench with the integrator fitted at 1.7 and 1.9 V as well, at the three corners | doc/failures.rst |
+| `make current` | the power and standby benches at the three corners, 17 to 18 and 3 to 4 CPU-minutes a corner | doc/datasheet.rst |
 | `make readout-line` | the nominal part at typical, then the fixed read-out line from it | model/mastif_model/fixed_line.py |
 | `make behavioural-table` | the nominal part at typical, then the behavioural model's figures from it | model/verilog/mastif_figures.svh |
 | `make flow` | the controller through the stock OpenROAD flow (CI runs it as the flow bench) | doc/flow.rst |
