@@ -166,9 +166,21 @@ margin. "Schematic with the extracted core" means units and pnp_pair from their 
 with extracted capacitances and every other block from its schematic, which is how every
 whole-circuit bench simulates the macro. Model rows run the cycle-by-cycle model on figures that
 the same netlists give. The table is written by tools/datasheet_table.py from the values of the
-runs named in its last column.
+runs named in its last column, and the same run of the tool writes it into the README.
 
 .. include:: datasheet_table.rst
+
+Supply current
+--------------
+
+The specification holds the converting current at the typical corner and the standby current at
+fast_hot. We run both benches at all three corners as well, to show how the current moves with
+the corner. The converting figure is the average over four clock cycles after wake-up with the
+kit-cell controller, and the standby figure is the average from 9 to 14 us of a transient with en
+low and the clock running. Both come from the schematic with the extracted core. ``make current``
+runs the six benches and writes the table, and a power run takes about 17 CPU-minutes.
+
+.. include:: current_table.rst
 
 Curves
 ------
