@@ -12,14 +12,17 @@ capacitor, so their mismatch averages out of the ratios.
 ```
  trim[3:0]  en                                           bs   count[12:0]  ready
      |       |                                            ^        ^          ^
-     v       v                                            |        |          |
+     |       |                                       +------------------------------+
+     |       |                                       | pin buffers, 15 x buf_4      |
+     |       |                                       +------------------------------+
+     v       v                                            ^        ^          ^
  +--------------+  vpb, vpc  +---------+  sel, swap  +------------------------------+
  | bias         |----------->| units   |<------------| mastif_ctrl                  |
  | beta mult.   |            | 6 x 1uA |             | clock gate, reset, counters, |
  | start-up     |            +---------+             | DEM pointer, VBE unit, bs    |
  | trim, vcm    |             ea |   | eb            +------------------------------+
- +--------------+                v   v                 ^ cmp    | gck     ^ p1  | bs, vsel,
-        | ibota, vcm       +------------+     +------------+    v         |     | int_rst
+ +--------------+                v   v                 ^ cmp    | gck     ^ p1  | bs_ctrl,
+        | ibota, vcm       +------------+     +------------+    v         |     | vsel, int_rst
         |                  | pnp_pair   |     | comparator |  +--------+  |     v
         |                  | Qa, Qb     |     | StrongARM  |  | phases |--+  +-----------+
         |                  +------------+     +------------+  +--------+     | scnet     |
