@@ -15,7 +15,8 @@ sys.path.insert(0, HERE)
 
 from frontend_op import PDK_ROOT, ROOT, frontend_states  # noqa: E402
 from integrator import integrator_figures, print_figures  # noqa: E402
-from mastif_model import dem_rule_violations, read_cycles, residue_corrected_mu, temperature  # noqa: E402
+from mastif_model import (dem_rule_violations, edge_timing, read_cycles, residue_corrected_mu,  # noqa: E402
+                          temperature)
 from mastif_model.loop import LoopFigures, run_loop, steps_of_run  # noqa: E402
 from mastif_model.residue import decisions_against_output  # noqa: E402
 from mastif_model.spice import printed_values, read_wrdata, run_ngspice, shim_reversals  # noqa: E402
@@ -28,7 +29,10 @@ WAKE_US = 14
 INTEGRATOR_CYCLES = 32
 DECISION_MARGIN_V = 5e-3
 DEM_NODES = " ".join([f"v(xdut.sel{unit})" for unit in range(6)] + ["v(xdut.swap)"])
-NODES = f"v(xdut.gck) v(bs) v(xdut.int_rst) diff v(xdut.xmod.strobe) {DEM_NODES}"
+# the macro's pins, loaded as on chip; count and ready move once, as the run's conversion ends
+PIN_NODES = " ".join(["v(clk)", "v(bs)", "v(ready)"] + [f"v(count{bit})" for bit in range(13)])
+NODES = f"v(xdut.gck) v(xdut.bs_ctrl) v(xdut.int_rst) diff v(xdut.xmod.strobe) {DEM_NODES} {PIN_NODES}"
+COLUMNS = 28
 
 
 def testbench_text():
@@ -43,7 +47,8 @@ def conversion_deck(header, netlist, stop_us, max_step_ns, data_path):
 .include {ROOT}/build/ctrl/mastif_ctrl_cosim.spice
 .param ten=1u en_level={{vdd}} toff=1
 {testbench_text()}
-.save v(xdut.gck) v(bs) v(xdut.int_rst) v(xdut.xmod.outp) v(xdut.xmod.outn) v(xdut.xmod.strobe) {DEM_NODES}
+.save v(xdut.gck) v(xdut.bs_ctrl) v(xdut.int_rst) v(xdut.xmod.outp) v(xdut.xmod.outn) v(xdut.xmod.strobe)
+.save {DEM_NODES} {PIN_NODES}
 * the comparator's regeneration and the phase edges need the tight truncation-error tolerance
 .options trtol=1
 * KLU takes an eighth less time than the default sparse solver here
@@ -77,8 +82,28 @@ def measure(time, gck, bs, int_rst, output, strobe, dem, vdd):
     window = slice(first - 1, first + CYCLES)
     decisions = decisions_against_output(time, strobe, output, ends, bits, vdd,
                                          range(first + 1, first + CYCLES), DECISION_MARGIN_V)
-    return dict(bits=window_bits, outputs=window_outputs, decisions=decisions,
+    return dict(bits=window_bits, outputs=window_outputs, decisions=decisions, start=ends[first - 1],
                 dem_violations=dem_rule_violations(bits[window], resets[window], selects[window]))
+
+
+def pin_figures(time, clock, bs, ready, counts, vdd, start):
+    """Edge delays, setup and hold (ns) of the pins after start, and the count that the pins read
+    at the end of the run. count and ready move on the rising edge of p1, which follows that of
+    clk, and bs on the falling one, which follows that of clk."""
+    figures = {}
+    for name, clock_edge, waves in (("bs", "fall", [bs]), ("ready", "rise", [ready]),
+                                    ("count", "rise", counts)):
+        timing = edge_timing(time, clock, waves, vdd, clock_edge=clock_edge, start=start)
+        for direction in ("rise", "fall"):
+            delays = timing[direction] * 1e9
+            figures[f"{name}_{direction}_edges"] = delays.size
+            if delays.size:
+                figures[f"{name}_{direction}_delay_min_ns"] = delays.min()
+                figures[f"{name}_{direction}_delay_max_ns"] = delays.max()
+        figures[f"{name}_setup_ns"] = timing["setup"] * 1e9
+        figures[f"{name}_hold_ns"] = timing["hold"] * 1e9
+    figures["count_read"] = sum(int(wave[-1] > vdd / 2) << bit for bit, wave in enumerate(counts))
+    return figures
 
 
 def main():
@@ -119,8 +144,10 @@ def main():
     # whole circuit
     printed_values(text, ["conversion_done"])
     reversals, reversal_max = shim_reversals(text)
-    time, (gck, bs, int_rst, output, strobe, *dem) = read_wrdata(data, 12)
+    time, (gck, bs, int_rst, output, strobe, *rest) = read_wrdata(data, COLUMNS)
+    dem, (clock, bs_pin, ready_pin, *count_pins) = rest[:7], rest[7:]
     run = measure(time, gck, bs, int_rst, output, strobe, dem, vdd)
+    pins = pin_figures(time, clock, bs_pin, ready_pin, count_pins, vdd, run["start"])
     step_dvbe, step_vbe = steps_of_run(run["bits"], run["outputs"])
     mu_rc = residue_corrected_mu(run["bits"], run["outputs"][0], run["outputs"][-1],
                                  step_dvbe + step_vbe)
@@ -150,6 +177,9 @@ def main():
     print(f"shim_reversals = {reversals}")
     print(f"shim_reversal_max_ps = {reversal_max * 1e12:.1f}")
     print(f"mu_error = {abs(mu_rc - mu_model):.6g}")
+    for name, value in pins.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+    print(f"count_error = {pins['count_read'] - int(run['bits'].sum())}")
 
 
 if __name__ == "__main__":

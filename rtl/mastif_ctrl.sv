@@ -8,7 +8,9 @@
 
 `timescale 1ns / 1ps
 
-module mastif_ctrl (
+module mastif_ctrl #(
+    parameter int unsigned CYCLES = 4096
+) (
     input  logic        clk,
     input  logic        en,
     input  logic        bias_ok,
@@ -24,8 +26,6 @@ module mastif_ctrl (
     output logic [12:0] count,
     output logic        ready
 );
-
-  localparam int unsigned CYCLES = 4096;
 
   logic        int_rst_q, bs_q, swap_q;
   logic [5:0]  sel_q;

@@ -24,8 +24,10 @@ def main():
     parser.add_argument("--title", required=True, help="the run, named in the title")
     args = parser.parse_args()
 
-    # columns as benches/conversion.py writes them: gck, bs, int_rst, output, strobe, sel0..5, swap
-    time, (gck, bs, int_rst, output, _strobe, *dem) = read_wrdata(os.path.join(args.run, "conversion.data"), 12)
+    # columns as benches/conversion.py writes them: gck, bs_ctrl, int_rst, output, strobe, sel0..5,
+    # swap, then clk and the output pins
+    time, (gck, bs, int_rst, output, _strobe, *rest) = read_wrdata(os.path.join(args.run, "conversion.data"), 28)
+    dem = rest[:7]
     bits, outputs, resets, selects = read_cycles(time, gck, bs, int_rst, output, args.vdd, logic=dem)
     first = next(i for i in range(1, len(resets)) if resets[i - 1] and not resets[i])
     cycles = range(len(bits) - first)

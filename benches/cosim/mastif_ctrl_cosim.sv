@@ -9,7 +9,10 @@ module mastif_ctrl_cosim (
     output wire [13:0] result
 );
 
-  mastif_ctrl controller (
+  // The whole-circuit conversion runs 128 integrating cycles, so the controller here converts over
+  // 128 rather than 4096 and loads count and pulses ready inside the run. Cycles 1 to 128 are the
+  // same as those of a 4096-cycle conversion.
+  mastif_ctrl #(.CYCLES(128)) controller (
       .clk    (pins_in[0]),
       .en     (pins_in[1]),
       .bias_ok(pins_in[2]),

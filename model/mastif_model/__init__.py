@@ -6,6 +6,7 @@ from .batch import corrected_mu, run_conversions
 from .figures import FrontEndFigures, IntegratorFigures, front_end_from_equations
 from .modulator import BlockFigures, charge_balance_mu, run_bitstream
 from .noise import cycle_noise, mean_cycle_noise, resolution
+from .pins import edge_timing
 from .readout import temperature
 from .residue import dem_rule_violations, read_cycles, residue_corrected_mu
 
@@ -13,4 +14,4 @@ __all__ = ["BlockFigures", "charge_balance_mu", "run_bitstream", "residue_correc
            "dem_rule_violations", "temperature", "run_conversions", "corrected_mu", "FrontEndFigures",
            "IntegratorFigures", "front_end_from_equations", "Line", "FIXED_LINE", "reading",
            "temperature_grid", "nearest_code", "trim_search", "error_curve", "peak_error", "accuracy",
-           "choose_line", "cycle_noise", "mean_cycle_noise", "resolution"]
+           "choose_line", "cycle_noise", "mean_cycle_noise", "resolution", "edge_timing"]
