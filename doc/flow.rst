@@ -19,7 +19,9 @@ Clocks and constraints
 The controller has two clocks, both 1 MHz. The clock gate passes clk out as gck to the analog
 phase generator, and p1 comes back from it to clock every register through a kit clock buffer.
 The timer cannot follow that loop, so flow/mastif_ctrl.sdc creates clk and p1 as two clocks on
-their own ports and leaves gck without an output delay.
+their own ports and leaves gck without an output delay. en is asynchronous to clk, so no path from
+it is timed. It only reaches the clock gate's latch, the reset synchroniser and bias_en, and a gck
+pulse that the latch cuts short as en changes reaches registers that en holds in reset.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +33,8 @@ their own ports and leaves gck without an output delay.
      - clk, p1
      - period 1000 ns
    * - en (in), bias_en (out)
-     - clk
-     - 200 ns
+     - none
+     - false path
    * - bias_ok, cmp (in)
      - p1
      - 200 ns

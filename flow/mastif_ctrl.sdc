@@ -12,9 +12,10 @@ create_clock -name clk -period $period [get_ports clk]
 create_clock -name p1 -period $period [get_ports p1]
 
 # inputs
-set_input_delay $io_delay -clock clk [get_ports en]
+# en is asynchronous to clk. It enters the clock gate's latch, the reset synchroniser and the
+# bias_en buffer, none of which needs it timed against a clock.
+set_false_path -from [get_ports en]
 set_input_delay $io_delay -clock p1 [get_ports {bias_ok cmp}]
 
 # outputs
-set_output_delay $io_delay -clock clk [get_ports bias_en]
 set_output_delay $io_delay -clock p1 [get_ports {int_rst bs sel[*] swap vsel[*] count[*] ready}]

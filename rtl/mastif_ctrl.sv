@@ -39,6 +39,9 @@ module mastif_ctrl #(
   logic [2:0]  pointer;
 
   // clock gate at the clock input
+  // en is asynchronous to clk. The gate's latch can cut the gck pulse in which en changes short,
+  // which is harmless because en low holds every register in reset at once, and en high releases
+  // the reset only through bias_ok and the two-stage synchroniser on p1 below.
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
       .CLK (clk),
       .GATE(en),
