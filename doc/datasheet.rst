@@ -21,13 +21,14 @@ Pins
      - 1 MHz clock, CMOS levels
    * - en
      - in
-     - high converts; low is standby with every register reset (asynchronous)
+     - high converts; low is standby with every register reset. Asynchronous to clk, and held low
+       for at least 0.2 us to reset the macro fully (see Pin timing)
    * - trim[3:0]
      - in
      - static code that scales the unit current; 8 is nominal
    * - bs
      - out
-     - bitstream bit of the current cycle
+     - bitstream bit of the current cycle, buffered apart from the integrator's own net
    * - count[12:0]
      - out
      - ones in the last conversion of 4096 cycles; 0 until the first conversion ends
@@ -64,6 +65,101 @@ supply_sensitivity below, which misses its 0.2 C/V stretch limit), and by 0.40, 
 C/V with the integrator's own change included (`make supply-integrator`). Over the whole 1.7 to
 1.9 V range that is at most 0.15 C; a part trimmed at one supply and read at another carries that
 difference.
+
+Pin timing
+----------
+
+Every output pin leaves the macro through a kit buffer of its own (sky130_fd_sc_hd__buf_4), which is
+rated for a 0.2 pF route and a gate down to the slow corner. The bs net that switches the
+integrator stays inside the macro, so the chip's route does not load it. count and ready change
+after the rising edge of clk, once the phase generator's p1 has risen, and bs changes after the
+falling edge of clk, once p1 has fallen. A flip-flop on the chip that samples them on the rising
+edge of clk therefore sees count and ready change early in the cycle and bs near its middle.
+
+The delays below run from clk crossing half vdd to the pin crossing half vdd, with every pin
+loaded by a 0.2 pF MIM capacitor and an inv_1. Setup is the least time from a pin edge to the next
+rising edge of clk, and hold the least time from a rising edge of clk to the next pin edge. They
+come from the conversion bench, `signoff sim signoff/mastif.toml conversion --corner CORNER` at
+5b515b7, with the schematic and the extracted core and the controller co-simulated in Icarus.
+In that run the controller converts over 128 cycles, so count is loaded and ready pulses once near
+its end, and no count bit falls. count reads 64, 51 and 79 at typical, slow_cold and fast_hot,
+each equal to the ones of the 128 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin and edge
+     - typical
+     - slow_cold
+     - fast_hot
+     - Run
+   * - count rising, from clk rising
+     - 57.99 ns
+     - 87.96 ns
+     - 45.53 ns
+     - conversion bench at 5b515b7, schematic with the extracted core
+   * - count falling, from clk rising
+     - none in the run
+     - none in the run
+     - none in the run
+     - conversion bench at 5b515b7, schematic with the extracted core
+   * - ready rising, from clk rising
+     - 57.99 ns
+     - 87.96 ns
+     - 45.53 ns
+     - conversion bench at 5b515b7, schematic with the extracted core
+   * - ready falling, from clk rising
+     - 57.95 ns
+     - 87.79 ns
+     - 45.48 ns
+     - conversion bench at 5b515b7, schematic with the extracted core
+   * - bs rising, from clk falling
+     - 27.02 to 27.16 ns
+     - 35.67 to 36.08 ns
+     - 23.07 to 23.21 ns
+     - conversion bench at 5b515b7, schematic with the extracted core
+   * - bs falling, from clk falling
+     - 26.76 to 27.14 ns
+     - 35.49 to 35.86 ns
+     - 23.01 to 23.28 ns
+     - conversion bench at 5b515b7, schematic with the extracted core
+   * - count, setup and hold at clk rising
+     - 942.0 ns, 58.0 ns
+     - 912.0 ns, 88.0 ns
+     - 954.5 ns, 45.5 ns
+     - conversion bench at 5b515b7, schematic with the extracted core
+   * - ready, setup and hold at clk rising
+     - 942.0 ns, 58.0 ns
+     - 912.0 ns, 87.8 ns
+     - 954.5 ns, 45.5 ns
+     - conversion bench at 5b515b7, schematic with the extracted core
+   * - bs, setup and hold at clk rising
+     - 472.8 ns, 526.8 ns
+     - 463.9 ns, 535.5 ns
+     - 476.7 ns, 523.0 ns
+     - conversion bench at 5b515b7, schematic with the extracted core
+   * - en low until the bias has discharged
+     - 0.080 us
+     - 0.112 us
+     - 0.058 us
+     - reset bench, `signoff sim signoff/mastif.toml reset --corner CORNER` at 5b515b7, schematic with the extracted core
+
+The co-simulated controller has no delay of its own from p1 to its outputs, where a 1 ns bridge
+edge and a buf_2 stand in. The routed controller's timing puts the path from p1 falling to bs at
+2.3 ns at the slow corner and 0.7 ns at the fast one (`python3 tools/run_flow.py` at 9fb795f,
+5 % derate), so the delays at slow_cold may be short by about 1.5 ns.
+
+en is asynchronous to clk and needs no setup or hold time against it, so it may come from any
+clock domain of the chip. Its fall resets every register of the controller at once and switches
+the bias off, and its rise starts the bias. The controller leaves reset only after bias_ok has
+risen and two cycles of p1 have passed through its own synchroniser, and a gck pulse that the
+clock gate cuts short as en changes reaches only registers held in reset. A low pulse of 0.2 us
+resets the macro fully at every corner. The registers need well under a nanosecond of reset (the
+kit flip-flop asks for 0.4 ns at the slow Liberty corner), and the bias is the slower part. Its
+emitter current falls under 1 % of its converting value, with bias_ok low and the start-up node
+charged for the next start, in the times of the last row. After low pulses from 0.1 to 20 us the
+bias restarted alike, with its current within 1 % of the settled value 1.5 to 1.8 us after en
+rose (same runs).
 
 Trim procedure
 --------------
