@@ -8,7 +8,9 @@
 
 `timescale 1ns / 1ps
 
-module mastif_ctrl (
+module mastif_ctrl #(
+    parameter int unsigned CYCLES = 4096
+) (
     input  logic        clk,
     input  logic        en,
     input  logic        bias_ok,
@@ -25,8 +27,6 @@ module mastif_ctrl (
     output logic        ready
 );
 
-  localparam int unsigned CYCLES = 4096;
-
   logic        int_rst_q, bs_q, swap_q;
   logic [5:0]  sel_q;
   logic [15:0] vsel_q;
@@ -39,6 +39,9 @@ module mastif_ctrl (
   logic [2:0]  pointer;
 
   // clock gate at the clock input
+  // en is asynchronous to clk. The gate's latch can cut the gck pulse in which en changes short,
+  // which is harmless because en low holds every register in reset at once, and en high releases
+  // the reset only through bias_ok and the two-stage synchroniser on p1 below.
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
       .CLK (clk),
       .GATE(en),
