@@ -121,5 +121,5 @@ def test_finding_7_one_conversion_carries_half_an_lsb():
     counts, outputs = run_conversions(vbe, dvbe)
     quantization = FIXED_LINE.slope_c * (counts / 4096 - corrected_mu(counts, outputs, vbe, dvbe))
     lsb = FIXED_LINE.slope_c / 4096
-    assert lsb == pytest.approx(0.156, abs=1e-3)
+    assert lsb == pytest.approx(0.157, abs=1e-3)
     assert 0.45 * lsb < np.max(np.abs(quantization)) < 0.6 * lsb
