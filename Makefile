@@ -214,6 +214,23 @@ supply-integrator-runs: $(SUPPLY_RUNS)
 $(SWEEP_DIR)/supply/%.status: FORCE
 	$(call sweep_run,signoff sim -j 1 $(SUPPLY) $(call bench_of,$*) --corner $(call corner_of,$*) --out $(SWEEP_DIR)/supply/$*)
 
+# clock range and stopped clock at the three corners, two runs at a time
+CLOCK := sweeps/clock.toml
+CLOCK_BENCHES := clock_duty clock_frequency clock_stop
+CLOCK_RUNS := $(foreach bench,$(CLOCK_BENCHES),$(ACCURACY_CORNERS:%=$(SWEEP_DIR)/clock/$(bench).%.status))
+
+.PHONY: clock clock-runs
+clock: deps all
+	$(MAKE) -j 2 --no-print-directory clock-runs
+	@grep -h -E '^(worst_share|reading_shift|phases_hold|figures_hold|drift|longest)_' \
+	  $(CLOCK_RUNS:%.status=%)/spec/*/*/command.log
+	$(call sweep_check,$(CLOCK_RUNS))
+
+clock-runs: $(CLOCK_RUNS)
+
+$(SWEEP_DIR)/clock/%.status: FORCE
+	$(call sweep_run,signoff sim -j 1 $(CLOCK) $(call bench_of,$*) --corner $(call corner_of,$*) --out $(SWEEP_DIR)/clock/$*)
+
 # the datasheet's table of rows, from a signoff run of signoff/mastif.toml and make accuracy
 SIGNOFF_VALUES := $(BUILD)/signoff/mastif/spec/values.csv
 SIGNOFF_RUN := signoff run signoff/mastif.toml

@@ -4,6 +4,7 @@
 import os
 import subprocess
 import sys
+from typing import NamedTuple, Optional
 
 import numpy as np
 
@@ -28,6 +29,69 @@ THRESHOLD_V = 0.2
 # move while p2 is still closed.
 STATE_DELAY_NS = 80
 BIT_DELAY_NS = 510
+EDGE_NS = 2
+
+
+class Clock(NamedTuple):
+    """The bench's clock: period and flat high time (ns), with 2 ns edges, and an optional stop.
+
+    A stop holds gck high (stop_high) or low for stop_ns in the integrating cycle stop_cycle, after
+    its rising or its falling edge. The controller's outputs follow the edges as they do at
+    1 MHz: state 80 ns after gck rises, bs 10 ns after gck has fallen.
+    """
+
+    period_ns: float = 1000.0
+    high_ns: float = 498.0
+    stop_cycle: Optional[int] = None
+    stop_ns: float = 0.0
+    stop_high: bool = False
+
+    @classmethod
+    def at(cls, frequency_mhz, duty=0.5, **stop):
+        """The clock of a frequency and duty cycle, the duty taken at half the supply."""
+        period = 1000.0 / frequency_mhz
+        return cls(period, duty * period - EDGE_NS, **stop)
+
+    def check(self, cycles):
+        if not (np.isfinite(self.period_ns) and np.isfinite(self.high_ns)):
+            raise ValueError("the clock's period and high time must be finite")
+        if self.high_ns < STATE_DELAY_NS or self.period_ns - self.high_ns - 2 * EDGE_NS < 20:
+            raise ValueError(f"high time {self.high_ns} ns in a period of {self.period_ns} ns leaves the "
+                             "bench's controller outputs no room")
+        if self.stop_cycle is not None and not (0 <= self.stop_cycle < cycles and self.stop_ns > 0):
+            raise ValueError("a stop needs an integrating cycle of the run and a positive length")
+
+    def edges(self, cycles):
+        """Rising and falling edge starts (ns) of the reset and integrating cycles."""
+        self.check(cycles)
+        rises, falls = [], []
+        time = START_US * 1000
+        for cycle in range(RESET_CYCLES + cycles):
+            stop = self.stop_ns if cycle - RESET_CYCLES == self.stop_cycle else 0.0
+            rises.append(time)
+            falls.append(time + EDGE_NS + self.high_ns + (stop if self.stop_high else 0.0))
+            time += self.period_ns + stop
+        return rises, falls
+
+    def source(self, cycles):
+        """The clock source: a pulse, or a PWL source through the stop."""
+        if self.stop_cycle is None:
+            period = "1u" if self.period_ns == 1000 else f"{self.period_ns:g}n"
+            return f"pulse(0 {{vdd}} {START_US}u {EDGE_NS}n {EDGE_NS}n {self.high_ns:g}n {period})"
+        rises, falls = self.edges(cycles)
+        # the source runs on one period past the last cycle, so the run ends in a whole cycle
+        rises.append(rises[-1] + self.period_ns + (self.stop_ns if self.stop_cycle == cycles - 1 else 0))
+        falls.append(rises[-1] + EDGE_NS + self.high_ns)
+        points = [(0, 0)]
+        for rise, fall in zip(rises, falls):
+            points += [(rise, 0), (rise + EDGE_NS, "{vdd}"), (fall, "{vdd}"), (fall + EDGE_NS, 0)]
+        return pwl(points)
+
+    def stop_us(self, cycles):
+        """End of the run: 0.1 us after the rising edge that ends the last cycle."""
+        rises, _ = self.edges(cycles)
+        last = rises[-1] + self.period_ns + (self.stop_ns if self.stop_cycle == cycles - 1 else 0)
+        return last / 1000 + 0.1
 
 
 def bit_sequence(vbe, dvbe, cycles=CYCLES, seed=SEED):
@@ -69,11 +133,12 @@ def pwl(times_levels):
     return f"pwl({points})"
 
 
-def control_waves(bits, vdd):
+def control_waves(bits, vdd, clock=None):
     """PWL sources for int_rst, bs, sel0..5, swap and vsel0..15 over the reset and integrating cycles."""
     states, units = dem_sequence(bits)
-    start_ns = START_US * 1000
-    cycle_start = [start_ns + 1000 * (RESET_CYCLES + n) for n in range(len(bits))]
+    rises, falls = (clock or Clock()).edges(len(bits))
+    cycle_start = rises[RESET_CYCLES:]
+    bit_times = [fall + BIT_DELAY_NS - EDGE_NS - Clock().high_ns for fall in falls[RESET_CYCLES:]]
     levels = {name: [] for name in ["int_rst", "bs", "swap"] + [f"sel{u}" for u in range(6)]
               + [f"vsel{u}" for u in range(16)]}
 
@@ -99,15 +164,25 @@ def control_waves(bits, vdd):
         settle("swap", edge, state >= 6)
         for index in range(16):
             settle(f"vsel{index}", edge, unit == index)
-        settle("bs", cycle_start[cycle] + BIT_DELAY_NS, bit)
+        settle("bs", bit_times[cycle], bit)
     return levels, states
 
 
+PHASES = ("p1", "xmod.p2", "xmod.p1e", "xmod.p2e", "xmod.strobe")
+# Cint's plates on the switch side, which float while p2e is open
+PLATES = ("xmod.xscnet.cint_p", "xmod.xscnet.cint_n")
+
+
 def integrator_deck(header, netlist, bits, vdd, data_path, temperature_c=None, max_step_ns=None,
-                    trtol=1, capacitors=False, set_vdd=False):
-    """With set_vdd, the deck sets the supply to vdd in place of the corner's."""
-    waves, _ = control_waves(bits, vdd)
-    stop_us = START_US + RESET_CYCLES + len(bits) + 0.1
+                    trtol=1, capacitors=False, set_vdd=False, clock=None, phases_path=None,
+                    plates_path=None):
+    """With set_vdd, the deck sets the supply to vdd in place of the corner's. clock (a Clock) replaces
+    the 1 MHz clock, phases_path gets gck and the phase generator's outputs, and plates_path the
+    output and Cint's switch-side plates."""
+    clock = clock or Clock()
+    waves, _ = control_waves(bits, vdd, clock)
+    stop_us = clock.stop_us(len(bits))
+    clock_source = clock.source(len(bits))
     vsel = " ".join(f"vsel{index}" for index in range(16))
     lines = [
         "* Mastif integrator driven by the front end, bit sequence and DEM rotations from the bench",
@@ -129,8 +204,9 @@ def integrator_deck(header, netlist, bits, vdd, data_path, temperature_c=None, m
         kit_resistor("en", "vdd", "en"),
         kit_resistor("trim0", "0", "trim0"), kit_resistor("trim1", "0", "trim1"),
         kit_resistor("trim2", "0", "trim2"), kit_resistor("trim3", "vdd", "trim3"),
-        "* 1 MHz clock with real edges through a kit buffer",
-        f"vclk clk_source 0 pulse(0 {{vdd}} {START_US}u 2n 2n 498n 1u)",
+        "* 1 MHz clock with real edges through a kit buffer" if clock == Clock()
+        else "* clock with real edges through a kit buffer",
+        f"vclk clk_source 0 {clock_source}",
         kit_resistor("clk", "clk_source", "clk_in"),
         "xbclk clk_in 0 0 vdd vdd gck sky130_fd_sc_hd__buf_2",
         "* controller outputs, each through a kit resistor and a kit buffer as in the controller",
@@ -140,8 +216,10 @@ def integrator_deck(header, netlist, bits, vdd, data_path, temperature_c=None, m
         lines.append(kit_resistor(name, f"{name}_source", f"{name}_in"))
         lines.append(f"xb{name} {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
     step = "" if max_step_ns is None else f" 0 {max_step_ns}n"
+    phases = "" if phases_path is None else "".join(f" v({name})" for name in PHASES)
+    plates = "" if plates_path is None else "".join(f" v({name})" for name in PLATES)
     lines += [
-        ".save v(gck) v(bs) v(int_rst) v(xmod.outp) v(xmod.outn)",
+        f".save v(gck) v(bs) v(int_rst) v(xmod.outp) v(xmod.outn){phases}{plates}",
         f".options trtol={trtol}",
         ".control",
         "set num_threads=1",
@@ -149,6 +227,10 @@ def integrator_deck(header, netlist, bits, vdd, data_path, temperature_c=None, m
         "let diff = v(xmod.outp) - v(xmod.outn)",
         f"wrdata {data_path} v(gck) v(bs) v(int_rst) diff",
     ]
+    if phases_path is not None:
+        lines.append(f"wrdata {phases_path} v(gck)" + phases)
+    if plates_path is not None:
+        lines.append(f"wrdata {plates_path} diff" + plates)
     if capacitors:
         # sampling capacitors of each slice, p and n side, as this sample drew them
         for unit in range(16):
@@ -164,18 +246,23 @@ def integrator_deck(header, netlist, bits, vdd, data_path, temperature_c=None, m
 
 
 def integrator_figures(header, netlist, work, vdd, vbe, dvbe, cycles=CYCLES, seed=SEED, name="integrator",
-                       temperature_c=None, max_step_ns=None, trtol=1, capacitors=False, set_vdd=False):
+                       temperature_c=None, max_step_ns=None, trtol=1, capacitors=False, set_vdd=False,
+                       clock=None, phases=False, plates=False):
     """Runs the forced-sequence deck and fits the steps. Returns the figures and a summary.
 
     With capacitors, each VBE cycle's ideal step is scaled by the weight of its sampling
-    capacitors as the deck prints them, and the summary holds the sixteen weights.
+    capacitors as the deck prints them, and the summary holds the sixteen weights. With phases,
+    the summary holds the waveforms of gck and the phases (time first) and the held outputs, and
+    with plates those of the output and Cint's switch-side plates.
     """
     bits = balanced_bits(vbe, dvbe, cycles, seed)
     data = os.path.join(work, f"{name}.data")
     deck = os.path.join(work, f"{name}.sp")
+    phases_path = os.path.join(work, f"{name}.phases") if phases else None
+    plates_path = os.path.join(work, f"{name}.plates") if plates else None
     with open(deck, "w") as handle:
         handle.write(integrator_deck(header, netlist, bits, vdd, data, temperature_c, max_step_ns, trtol,
-                                     capacitors, set_vdd))
+                                     capacitors, set_vdd, clock, phases_path, plates_path))
     text = run_ngspice(deck, os.path.join(work, f"{name}.log"), timeout_s=1800)
     printed_values(text, ["integrator_done"])
     weights = None
@@ -204,6 +291,12 @@ def integrator_figures(header, netlist, work, vdd, vbe, dvbe, cycles=CYCLES, see
                           for b in (0, 1) for p in (0, 1)})
     if weights is not None:
         summary["weights"] = weights
+    if phases:
+        time, waves = read_wrdata(phases_path, 1 + len(PHASES))
+        summary["phases"] = (time, waves)
+        summary["outputs"] = window_outputs
+    if plates:
+        summary["plates"] = read_wrdata(plates_path, 1 + len(PLATES))
     return figures, summary
 
 
