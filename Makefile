@@ -231,6 +231,21 @@ clock-runs: $(CLOCK_RUNS)
 $(SWEEP_DIR)/clock/%.status: FORCE
 	$(call sweep_run,signoff sim -j 1 $(CLOCK) $(call bench_of,$*) --corner $(call corner_of,$*) --out $(SWEEP_DIR)/clock/$*)
 
+# production trim in the model, from each corner's front end and cycle noise
+TRIM := sweeps/trim.toml
+TRIM_RUNS := $(ACCURACY_CORNERS:%=$(SWEEP_DIR)/trim/trim.%.status)
+
+.PHONY: trim trim-runs
+trim: deps all
+	$(MAKE) -j 2 --no-print-directory trim-runs
+	@grep -h -E '^(conversions_for_99_pct|right_code_n|tester_p0p1)' $(TRIM_RUNS:%.status=%)/spec/trim/*/command.log
+	$(call sweep_check,$(TRIM_RUNS))
+
+trim-runs: $(TRIM_RUNS)
+
+$(SWEEP_DIR)/trim/%.status: FORCE
+	$(call sweep_run,signoff sim -j 1 $(TRIM) $(call bench_of,$*) --corner $(call corner_of,$*) --out $(SWEEP_DIR)/trim/$*)
+
 # the datasheet's table of rows, from a signoff run of signoff/mastif.toml and make accuracy
 SIGNOFF_VALUES := $(BUILD)/signoff/mastif/spec/values.csv
 SIGNOFF_RUN := signoff run signoff/mastif.toml
