@@ -20,7 +20,9 @@ from mastif_model.trim import (changed_code_count, part_states, pick_rates, righ
 from noise import noise_figures  # noqa: E402
 
 CONVERSIONS = (1, 2, 4, 8, 16, 32, 64, 128)
-PARTS = 600
+# stands for the long-run mean count of each code
+REFERENCE_CONVERSIONS = 512
+PARTS = 400
 # parts spread evenly over four code steps of VBE, so that every position of the target between
 # two codes and within a count is met
 SPREAD_CODES = 4
@@ -37,12 +39,12 @@ def code_step_v(front_end):
     return float(np.mean(np.diff(vbe.mean(axis=1))))
 
 
-def fewest_conversions(rates, share=REQUIRED_SHARE):
-    """The least number of conversions from which on every larger one keeps the right code in at
-    least `share` of parts, or None."""
+def fewest_conversions(rates, share=REQUIRED_SHARE, key="exact"):
+    """The least number of conversions from which on every larger one keeps the code of `key` in
+    at least `share` of parts, or None."""
     found = None
     for rate in sorted(rates, key=lambda rate: rate["conversions"], reverse=True):
-        if rate["exact"] < share:
+        if rate[key] < share:
             break
         found = rate["conversions"]
     return found
@@ -64,22 +66,28 @@ def main():
 
     step = code_step_v(front_end)
     vbe, dvbe = part_states(front_end, TRIM_TEMPERATURE_C, [0.0])
-    _, nominal_code, counts, _ = right_codes(vbe, dvbe)
+    _, nominal_code, counts, exact = right_codes(vbe, dvbe)
     print(f"code_step_uv = {step * 1e6:.1f}")
     print(f"code_step_counts = {-np.mean(np.diff(counts[0])):.3f}")
     print(f"nominal_trim_code = {nominal_code[0]}")
+    for code in range(len(counts[0])):
+        print(f"nominal_code{code}_count = {counts[0, code]}")
+        print(f"nominal_code{code}_exact_count = {exact[0, code]:.3f}")
 
     # parts around the nominal one
     offsets = (np.arange(PARTS) / PARTS - 0.5) * SPREAD_CODES * abs(step)
     vbe, dvbe = part_states(front_end, TRIM_TEMPERATURE_C, offsets)
-    rates = pick_rates(vbe, dvbe, CONVERSIONS, cycle_rms)
+    rates = pick_rates(vbe, dvbe, CONVERSIONS, cycle_rms, reference_conversions=REFERENCE_CONVERSIONS)
     for rate in rates:
         count = rate["conversions"]
         print(f"right_code_n{count}_pct = {100 * rate['exact']:.2f}")
         print(f"noiseless_count_code_n{count}_pct = {100 * rate['count']:.2f}")
+        print(f"mean_count_code_n{count}_pct = {100 * rate['mean']:.2f}")
         print(f"extra_error_n{count}_max_c = {rate['extra_max'] * lsb_c:.4f}")
-    fewest = fewest_conversions(rates)
-    print(f"conversions_for_99_pct = {fewest if fewest is not None else -1}")
+        print(f"extra_error_n{count}_p99_c = {rate['extra_p99'] * lsb_c:.4f}")
+    for key, name in (("exact", "right_code"), ("count", "noiseless_count_code"), ("mean", "mean_count_code")):
+        fewest = fewest_conversions(rates, key=key)
+        print(f"conversions_99_pct_{name} = {fewest if fewest is not None else -1}")
 
     # a code change in the middle of a conversion
     vbe, dvbe = part_states(front_end, TRIM_TEMPERATURE_C, [0.0], [NOMINAL_CODE - 1, NOMINAL_CODE])

@@ -7,6 +7,8 @@ from .batch import CYCLES, corrected_mu, run_conversions
 from .figures import TRIM_CODES
 from .loop import DEM_STATES, VBE_UNITS
 
+CHUNK = 100_000
+
 
 def target_count(line=FIXED_LINE):
     """The count that reads the trim reading, (T_trim - B) 4096 / A, as a fraction."""
@@ -63,10 +65,17 @@ def trim_counts(vbe, dvbe, conversions, noise_rms=0.0, generator=None, exact=Fal
     shape = vbe.shape[:2] + (int(conversions),)
     vbe_rows = np.repeat(vbe.reshape(-1, DEM_STATES), conversions, axis=0)
     dvbe_rows = np.repeat(dvbe.reshape(-1, DEM_STATES), conversions, axis=0)
-    counts, outputs = run_conversions(vbe_rows, dvbe_rows, CYCLES, None, None, noise_rms, generator)
+    counts = np.empty(vbe_rows.shape[0], dtype=np.int64)
+    mu = np.empty(vbe_rows.shape[0])
+    # in slices, because the loop's step tables take 24 values a conversion
+    for start in range(0, vbe_rows.shape[0], CHUNK):
+        rows = slice(start, start + CHUNK)
+        counts[rows], outputs = run_conversions(vbe_rows[rows], dvbe_rows[rows], CYCLES, None, None,
+                                                noise_rms, generator)
+        if exact:
+            mu[rows] = corrected_mu(counts[rows], outputs, vbe_rows[rows], dvbe_rows[rows], CYCLES)
     if not exact:
         return counts.reshape(shape)
-    mu = corrected_mu(counts, outputs, vbe_rows, dvbe_rows, CYCLES)
     return counts.reshape(shape), (CYCLES * mu).reshape(shape)
 
 
@@ -80,15 +89,18 @@ def right_codes(vbe, dvbe, line=FIXED_LINE):
     return by_count, by_exact, counts[:, :, 0], exact[:, :, 0]
 
 
-def pick_rates(vbe, dvbe, conversions, noise_rms, seed=1, line=FIXED_LINE, window=2):
-    """How often a noisy trim keeps each part's noiseless code, for each number of conversions a code.
+def pick_rates(vbe, dvbe, conversions, noise_rms, seed=1, line=FIXED_LINE, window=2,
+               reference_conversions=None):
+    """How often a noisy trim keeps each part's right code, for each number of conversions a code.
 
     Only the codes within `window` of the noiseless ones are converted with noise. A code further
     off reads at least two counts away, which noise of a fraction of a count a conversion does
     not bridge, so it enters the choice with its noiseless count. Returns one dict per entry of
-    conversions: the share of parts that keep the residue-corrected choice (exact), the share
-    that keep the one-conversion choice (count), and the largest and mean extra distance of the
-    kept code's residue-corrected count from the target (counts).
+    conversions: the share of parts that keep the residue-corrected choice (exact), the one-
+    conversion noiseless choice (count) and, with reference_conversions, the choice of that many
+    noisy conversions, which stands for the part's long-run mean count (mean); and the largest,
+    the 99th percentile and the mean of the extra distance of the kept code's residue-corrected
+    count from the target (counts), against the residue-corrected choice.
     """
     if not (np.isfinite(noise_rms) and noise_rms > 0):
         raise ValueError("noise_rms must be positive")
@@ -102,20 +114,28 @@ def pick_rates(vbe, dvbe, conversions, noise_rms, seed=1, line=FIXED_LINE, windo
     parts = np.arange(by_exact.size)[:, None]
     target = target_count(line)
     generator = np.random.default_rng(seed)
-    results = []
-    for count in conversions:
+
+    def kept_codes(count):
         noisy = trim_counts(vbe[parts, picks], dvbe[parts, picks], count, noise_rms, generator)
         kept = np.empty(by_exact.size, dtype=int)
         for part in range(by_exact.size):
             counts = np.repeat(quiet[part][:, None], count, axis=1)
             counts[picks[part]] = noisy[part]
             kept[part] = choose_code(counts, line)[0]
-        parts_index = np.arange(kept.size)
-        extra = (np.abs(exact[parts_index, kept] - target)
-                 - np.abs(exact[parts_index, by_exact] - target))
-        results.append(dict(conversions=int(count), exact=float(np.mean(kept == by_exact)),
-                            count=float(np.mean(kept == by_count)), extra_max=float(extra.max()),
-                            extra_mean=float(extra.mean())))
+        return kept
+
+    by_mean = None if reference_conversions is None else kept_codes(reference_conversions)
+    results = []
+    for count in conversions:
+        kept = kept_codes(count)
+        every = np.arange(kept.size)
+        extra = np.abs(exact[every, kept] - target) - np.abs(exact[every, by_exact] - target)
+        result = dict(conversions=int(count), exact=float(np.mean(kept == by_exact)),
+                      count=float(np.mean(kept == by_count)), extra_max=float(extra.max()),
+                      extra_p99=float(np.quantile(extra, 0.99)), extra_mean=float(extra.mean()))
+        if by_mean is not None:
+            result["mean"] = float(np.mean(kept == by_mean))
+        results.append(result)
     return results
 
 

@@ -67,10 +67,10 @@ def test_noiseless_trim_reads_the_trim_reading():
 def test_pick_rates_without_noise_to_speak_of():
     offsets = np.linspace(-0.001, 0.001, 40, endpoint=False)
     vbe, dvbe = part_states(NOMINAL, 30.0, offsets)
-    rates = pick_rates(vbe, dvbe, (1, 2), 1e-9, line=NOMINAL_LINE)
+    rates = pick_rates(vbe, dvbe, (1, 2), 1e-9, line=NOMINAL_LINE, reference_conversions=3)
     assert [rate["conversions"] for rate in rates] == [1, 2]
-    assert all(rate["count"] == 1.0 for rate in rates)
-    assert all(rate["extra_max"] >= 0 for rate in rates)
+    assert all(rate["count"] == 1.0 and rate["mean"] == 1.0 for rate in rates)
+    assert all(rate["extra_max"] >= rate["extra_p99"] >= 0 for rate in rates)
 
 
 def test_pick_rates_garbled_fail():

@@ -22,6 +22,9 @@ def test_fewest_conversions_from_which_on_every_count_holds():
     # a dip at 32 moves the answer past it, and the order of the list does not matter
     assert fewest_conversions(rates({64: 0.995, 16: 0.991, 32: 0.989, 1: 0.74})) == 64
     assert fewest_conversions(rates({1: 0.5, 2: 0.9})) is None
+    mixed = [dict(conversions=1, exact=0.8, mean=0.995), dict(conversions=4, exact=0.9, mean=0.999)]
+    assert fewest_conversions(mixed, key="mean") == 1
+    assert fewest_conversions(mixed) is None
 
 
 def test_code_step_of_the_kit_law():
