@@ -216,7 +216,7 @@ $(SWEEP_DIR)/supply/%.status: FORCE
 
 # clock range and stopped clock at the three corners, two runs at a time
 CLOCK := sweeps/clock.toml
-CLOCK_BENCHES := clock_duty clock_frequency clock_stop
+CLOCK_BENCHES := clock_duty clock_frequency clock_stop clock_duty_fine clock_frequency_fine
 CLOCK_RUNS := $(foreach bench,$(CLOCK_BENCHES),$(ACCURACY_CORNERS:%=$(SWEEP_DIR)/clock/$(bench).%.status))
 
 .PHONY: clock clock-runs

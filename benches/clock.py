@@ -43,7 +43,7 @@ def parse_points(text):
 
 
 def tag(frequency_mhz, duty):
-    return f"f{frequency_mhz * 1000:.0f}k_d{duty * 100:.0f}"
+    return f"f{frequency_mhz * 1000:g}k_d{round(duty * 100, 3):g}".replace(".", "p")
 
 
 def pulses(time, wave, vdd):

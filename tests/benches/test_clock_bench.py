@@ -65,6 +65,8 @@ def test_clock_without_room_fails():
 def test_points_parse_and_garbled_points_fail():
     assert parse_points("1:0.4,0.25:0.5") == [(1.0, 0.4), (0.25, 0.5)]
     assert tag(0.25, 0.5) == "f250k_d50"
+    assert tag(1.0, 0.4) == "f1000k_d40"
+    assert tag(1.25, 0.499) == "f1250k_d49p9"
     for text in ("1-0.4", "1:0.4:2", "1:1.2", "abc:0.5", "100:0.5"):
         with pytest.raises(ValueError):
             parse_points(text)
