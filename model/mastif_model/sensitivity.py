@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .accuracy import FIXED_LINE, conversion_mu, reading
+from .accuracy import FIXED_LINE, TRIM_TEMPERATURE_C, conversion_mu, reading
 from .batch import GAIN_NAMES
 from .figures import NOMINAL_CODE, RANGE_C, IntegratorFigures
 
@@ -29,6 +29,15 @@ def reading_shift(front_end, changes, temperatures_c=TEMPERATURES_C, code=NOMINA
     ideal = reading(conversion_mu(front_end, temperatures, code, residue=True), line)
     shifted = reading(conversion_mu(front_end, temperatures, code, integrator, residue=True), line)
     return shifted - ideal
+
+
+def trimmed_shift(front_end, changes, temperatures_c=TEMPERATURES_C, code=NOMINAL_CODE,
+                  line=FIXED_LINE):
+    """Change of the reading (C) at each temperature when the figures move by changes both at trim
+    and in use: the change less its value at 30 C, which the trim takes out to within a code."""
+    temperatures = np.append(np.asarray(temperatures_c, dtype=float), TRIM_TEMPERATURE_C)
+    shift = reading_shift(front_end, changes, temperatures, code, line)
+    return shift[:-1] - shift[-1]
 
 
 def figure_tolerances(front_end, shift_c=0.1, temperatures_c=TEMPERATURES_C, code=NOMINAL_CODE,

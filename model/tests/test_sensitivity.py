@@ -3,7 +3,7 @@ import pytest
 
 from mastif_model.accuracy import Line
 from mastif_model.figures import FrontEndFigures, thermal_voltage
-from mastif_model.sensitivity import figure_tolerances, reading_shift
+from mastif_model.sensitivity import figure_tolerances, reading_shift, trimmed_shift
 from readout_line import TEMPERATURES_C as TEMPERATURES
 from readout_line import TRIM_SCALES as SCALES
 from readout_line import equations_front_end
@@ -55,3 +55,13 @@ def test_garbled_changes_fail():
     for shift in (0.0, -0.1, np.inf):
         with pytest.raises(ValueError):
             figure_tolerances(NOMINAL, shift)
+
+
+def test_trim_takes_out_the_shift_at_30c():
+    changes = {"gain_dvbe_after_vbe": 1e-3}
+    shift = reading_shift(NOMINAL, changes, [-40.0, 30.0, 100.0])
+    trimmed = trimmed_shift(NOMINAL, changes, [-40.0, 30.0, 100.0])
+    assert trimmed[1] == pytest.approx(0.0, abs=1e-9)
+    assert trimmed[0] == pytest.approx(shift[0] - shift[1], abs=1e-9)
+    # most of a gain's shift is the same at every temperature
+    assert np.max(np.abs(trimmed)) < 0.5 * np.max(np.abs(shift))
