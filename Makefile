@@ -216,14 +216,16 @@ $(SWEEP_DIR)/supply/%.status: FORCE
 
 # clock range and stopped clock at the three corners, two runs at a time
 CLOCK := sweeps/clock.toml
-CLOCK_BENCHES := clock_duty clock_frequency clock_stop clock_duty_fine clock_frequency_fine
-CLOCK_RUNS := $(foreach bench,$(CLOCK_BENCHES),$(ACCURACY_CORNERS:%=$(SWEEP_DIR)/clock/$(bench).%.status))
+# the coarse runs at typical and slow_cold only, the closer ones and the stops at every corner
+CLOCK_FINE := $(foreach bench,clock_duty_fine clock_frequency_fine,$(ACCURACY_CORNERS:%=$(bench).%))
+CLOCK_RUNS := $(patsubst %,$(SWEEP_DIR)/clock/%.status,clock_duty.typical clock_duty.slow_cold \
+	clock_frequency.typical $(CLOCK_FINE) $(ACCURACY_CORNERS:%=clock_stop.%))
 
 .PHONY: clock clock-runs
 clock: deps all
 	$(MAKE) -j 2 --no-print-directory clock-runs
-	@grep -h -E '^(worst_share|reading_shift|phases_hold|figures_hold|drift|longest)_' \
-	  $(CLOCK_RUNS:%.status=%)/spec/*/*/command.log
+	python3 tools/clock_table.py $(patsubst %.status,%/spec/*/*/command.log,$(filter-out $(SWEEP_DIR)/clock/clock_stop%,$(CLOCK_RUNS)))
+	@grep -h -E '^(drift|longest)_' $(SWEEP_DIR)/clock/clock_stop.*/spec/*/*/command.log
 	$(call sweep_check,$(CLOCK_RUNS))
 
 clock-runs: $(CLOCK_RUNS)

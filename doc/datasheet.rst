@@ -65,17 +65,123 @@ C/V with the integrator's own change included (`make supply-integrator`). Over t
 1.9 V range that is at most 0.15 C; a part trimmed at one supply and read at another carries that
 difference.
 
+Clock
+-----
+
+clk should be 1 MHz with a 50 % duty cycle. The phase generator makes p1 while the gated clock is
+high and p2 while it is low, and grants each phase only after the other has been low for a fixed
+gap (31 ns at typical, 52 ns at slow_cold, 22 ns at fast_hot), so p1 and p2 never overlap at any
+clock that was run (30 to 70 % at 1 MHz, 0.25 to 2 MHz at 50 %). The limit comes from the
+integrator. Its four after-kind gains and eps, which the model and the read-out line take from
+runs at 1 MHz, move as soon as either phase gets shorter or longer, most at slow_cold, where the
+integrator only just settles at 1 MHz. The table gives the clocks at which every gain and eps
+stays within the change that alone would move the reading by 0.1 C (0.062 % for the gains of a
+kind after the other kind, 0.0013 per volt for eps), from 16-cycle runs of the integrator
+(``make clock``, schematic with the extracted core, described in Clock range and stopped clock).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Duty cycle at 1 MHz
+     - Frequency at 50 %
+   * - Typical
+     - 40 to 60 % (30 and 70 % fail)
+     - 0.69 to 1.23 MHz
+   * - Slow, cold
+     - 48.1 to 52.7 %
+     - 0.94 to 1.04 MHz
+   * - Fast, hot
+     - 45 to 55 % (not run wider)
+     - 0.8 to 1.2 MHz (not run wider)
+
+The limits at slow_cold are interpolated between runs at 47, 50 and 53 % and at 0.9, 1 and
+1.1 MHz, and the frequency limits at typical between 0.5 and 0.8 MHz and between 1.2 and
+1.5 MHz. Over every corner the clock must therefore stay within 48.5 to 52.5 % and 0.95 to
+1.03 MHz. A part trimmed and read at the same clock carries only the part of the shift that the
+trim does not take out (the shift less its value at 30 C), for example 0.05 C at 47 % against
+0.23 C before trim at slow_cold, but 0.15 C at 1.1 MHz, so outside the range the model's figures
+do not hold.
+
+When clk stops, the conversion in progress waits: the controller runs on p1, so the count, the DEM
+pointer and the integrator's charge are held, and the conversion goes on when clk comes back. The
+charge on Cint drifts meanwhile, by -27.8 uV/us at typical and -22.6 uV/us at fast_hot with clk
+stopped low (p2), +16.2 uV/us at slow_cold, and by at most 1.5 uV/us with clk stopped high (p1), in
+20 us stops of the clock bench (schematic with the extracted core). An output change of 0.209 to
+0.217 V moves the count by 0.1 C, so a conversion during which clk stood still for more than 7.5 ms
+in all must be discarded (the shortest limit, a stop low at typical, which also covers a stop
+high). Note that en low resets the controller, while a stopped clock does not.
+
 Trim procedure
 --------------
 
 The trim is one point, at 30 C. It scales the current of the PNPs, which moves VBE by about
-0.9 mV a code and the reading by about 0.16 C, and leaves dVBE alone. The curvature of VBE bows
-the reading of a part trimmed to read exactly 30 C down by about 0.5 C at both -40 and 100 C, so
-the trim aims 0.19 C high, which centres that bow on zero.
+0.84 mV a code and leaves dVBE alone. A code moves the count by 1.2 on average (0.19 C), but the
+steps are not equal: the nominal part at typical steps by 1.72 counts from code 7 to code 8 (the
+top bit) and by about 1.1 elsewhere. The curvature of VBE bows the reading of a part trimmed to
+read exactly 30 C down by about 0.5 C at both -40 and 100 C, so the trim aims 0.19 C high, which
+centres that bow on zero.
 
-1. Hold the die at 30 C.
-2. Run one conversion at each code from 0 to 15 and read T from each count.
-3. Keep the code whose reading is nearest 30.19 C and tie trim[3:0] to it.
+The tester works in counts. The count that reads the trim reading of 30.191 C is
+
+   (30.191 + 296.8245) x 4096 / 643.0688 = 2082.91
+
+and the trim keeps the code whose mean count comes nearest it. The part must be held as follows
+while it is trimmed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+     - What an error costs
+   * - Die temperature
+     - 30.0 C +-0.1 C, measured at the die with the rest of the chip idle
+     - every 0.1 C that the die is warm at trim makes the part read about 0.1 C low after trim
+       (mean of parts 0.089 to 0.123 C), and the other way round
+   * - Supply
+     - the supply that the part will run from, or 1.80 V +-0.02 V when that is not known
+     - the reading moves by 0.13 to 0.40 C/V with the integrator included, 0.74 C/V at most from
+       the front end alone (see above), so +-0.02 V costs at most 0.015 C
+   * - Clock
+     - the clock that the part will run from, within the range under Clock
+     - a part trimmed at one clock and run at another carries the shift of the reading between
+       the two, which the range under Clock holds to 0.1 C
+
+The steps are:
+
+1. Take en high with the die, supply and clock as above, and discard the first count (the first
+   ready after the wake-up).
+2. For each code from 0 to 15, change trim[3:0] just after a ready pulse, discard the count of the
+   next ready, and add up the counts of the 16 conversions after it.
+3. Keep the code whose sum of 16 counts is nearest 16 x 2082.91 = 33326.6. Of two codes equally
+   near, keep the lower one. Tie trim[3:0] to the code kept.
+
+At 1 MHz the search takes 16 x 17 conversions of 4.097 ms, 1.11 s.
+
+The count of the conversion in which the code changed must be discarded. The controller never
+sees trim[3:0], so that conversion goes on with its integrator, pointer and count and integrates
+the old code up to the change and the new one after it (a noiseless conversion of the nominal
+part at typical counts 2083 at code 7, 2081 at code 8 and 2082 with the code changed half way),
+and the bias has to settle to its new current. Changing the code just after ready and discarding
+the next count leaves the bias a whole conversion to settle. Its settling after a code change
+was not simulated.
+
+A single conversion carries noise of 0.13 to 0.18 counts rms (the .noise estimate of the
+resolution row), so with one conversion a code 14 to 16 % of parts keep a code other than the
+right one, the code that the part without noise and quantization would keep, and read up to
+0.15 C further off. No number of conversions up to 128, the most modelled, brings that share to 99 %. Averaging converges on
+each code's mean count with noise, which for a part near a count boundary differs from its
+noiseless count, and the share of parts that keep the right code levels off at 92 to 95 % from
+about 16 conversions on (model, 400 parts at each corner). The parts that keep another code are
+those for which two codes lie almost equally far from the target, so with 16 conversions a code
+the kept code reads at most 0.033 C further from the target than the right one in 99 % of parts
+and 0.075 C in any part, at every corner. More conversions gain less than 0.02 C. The sums are
+compared with the target's fraction, so a tie can only come from a tester that rounds the target,
+and the rule above then keeps the lower code, as the model does. These figures come from the trim
+bench (``make trim``, ``signoff sim -j 1 sweeps/trim.toml trim --corner CORNER`` at each corner,
+at 17b34d5), the model fed with the front end of the schematic with the extracted core and an
+ideal integrator, and the bench is described in Production trim in the model.
 
 For example, the nominal part at the typical corner reads 30.36, 30.20 and 30.05 C at codes 6, 7
 and 8 (model with the accuracy bench's figures of that part, from make readout-line at 74e6d62),

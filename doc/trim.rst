@@ -29,7 +29,7 @@ count every time. Three codes can be called right:
   (taken from 512 noisy conversions a code).
 
 Only the noiseless code and the two codes on each side of it are converted with noise. A code
-further off reads at least two counts away, which noise of a sixth of a count a conversion does
+further off reads at least two counts away, which noise of 0.13 to 0.18 counts rms a conversion does
 not bridge.
 
 Results
@@ -87,10 +87,10 @@ CPU-minutes, almost all of it in the model.
      - -0.497, +0.530 C
      - -0.503, +0.514 C
 
-No number of conversions keeps the right code in 99 % of parts. Averaging converges on each
+No number of conversions up to 128, the most modelled, keeps the right code in 99 % of parts. Averaging converges on each
 code's mean count with noise, and for a part that sits within a few tenths of a count of a
 count boundary that mean differs from the noiseless count by up to half a count. The noise of a
-conversion (about 0.17 counts rms) is too small to smooth the quantization out, and the share of
+conversion (0.13 to 0.18 counts rms) is too small to smooth the quantization out, and the share of
 parts that keep the right code, or the noiseless conversion's code, levels off at 92 to 95 % from
 about 16 conversions on. Against the long-run mean count the share still rises, to 98.5 to 99.5 %
 at 128 conversions, where the reference's own noise of 512 conversions begins to count. Note

@@ -94,6 +94,8 @@ Longer runs stay out of CI, and each writes its results and failures under build
 | `make supply-integrator` | the supply bench with the integrator fitted at 1.7 and 1.9 V as well, at the three corners | doc/failures.rst |
 | `make readout-line` | the nominal part at typical, then the fixed read-out line from it | model/mastif_model/fixed_line.py |
 | `make flow` | the controller through the stock OpenROAD flow (CI runs it as the flow bench) | doc/flow.rst |
+| `make clock` | the phases and the integrator's figures at other clocks than 1 MHz and through a stopped clock, 16-cycle runs, about 2.7 CPU-hours | doc/clock.rst |
+| `make trim` | the production trim in the model, from each corner's front end and cycle noise, about 5 CPU-minutes a corner | doc/trim.rst |
 
 ## Sign-off
 
@@ -122,4 +124,4 @@ outside CI (`make accuracy`, doc/failures.rst).
 | tests/ | controller testbench, unit tests of the tools, planted faults |
 | tools/ | netlist converters used by the build, and the flow script |
 | sweeps/ | configurations of the runs kept out of CI, which add corners, a bench or a longer time limit |
-| doc/ | datasheet, design review, design failures, controller layout flow, model, noise, accuracy and crossing runs |
+| doc/ | datasheet, design review, design failures, controller layout flow, model, noise, accuracy and crossing runs, clock range, production trim |
