@@ -252,6 +252,41 @@ current-runs: $(CURRENT_RUNS)
 $(SWEEP_DIR)/current/%.status: FORCE
 	$(call sweep_run,signoff sim -j 1 $(CURRENT) $(call bench_of,$*) --corner $(call corner_of,$*) --out $(SWEEP_DIR)/current/$*)
 
+
+# clock range and stopped clock at the three corners, two runs at a time
+CLOCK := sweeps/clock.toml
+# the coarse runs at typical and slow_cold only, the closer ones and the stops at every corner
+CLOCK_FINE := $(foreach bench,clock_duty_fine clock_frequency_fine,$(ACCURACY_CORNERS:%=$(bench).%))
+CLOCK_RUNS := $(patsubst %,$(SWEEP_DIR)/clock/%.status,clock_duty.typical clock_duty.slow_cold \
+	clock_frequency.typical $(CLOCK_FINE) $(ACCURACY_CORNERS:%=clock_stop.%))
+
+.PHONY: clock clock-runs
+clock: deps all
+	$(MAKE) -j 2 --no-print-directory clock-runs
+	python3 tools/clock_table.py $(patsubst %.status,%/spec/*/*/command.log,$(filter-out $(SWEEP_DIR)/clock/clock_stop%,$(CLOCK_RUNS)))
+	@grep -h -E '^(drift|longest)_' $(SWEEP_DIR)/clock/clock_stop.*/spec/*/*/command.log
+	$(call sweep_check,$(CLOCK_RUNS))
+
+clock-runs: $(CLOCK_RUNS)
+
+$(SWEEP_DIR)/clock/%.status: FORCE
+	$(call sweep_run,signoff sim -j 1 $(CLOCK) $(call bench_of,$*) --corner $(call corner_of,$*) --out $(SWEEP_DIR)/clock/$*)
+
+# production trim in the model, from each corner's front end and cycle noise
+TRIM := sweeps/trim.toml
+TRIM_RUNS := $(ACCURACY_CORNERS:%=$(SWEEP_DIR)/trim/trim.%.status)
+
+.PHONY: trim trim-runs
+trim: deps all
+	$(MAKE) -j 2 --no-print-directory trim-runs
+	@grep -h -E '^(conversions_for_99_pct|right_code_n|tester_p0p1)' $(TRIM_RUNS:%.status=%)/spec/trim/*/command.log
+	$(call sweep_check,$(TRIM_RUNS))
+
+trim-runs: $(TRIM_RUNS)
+
+$(SWEEP_DIR)/trim/%.status: FORCE
+	$(call sweep_run,signoff sim -j 1 $(TRIM) $(call bench_of,$*) --corner $(call corner_of,$*) --out $(SWEEP_DIR)/trim/$*)
+
 # the table of rows in the datasheet and in the README, from a signoff run of signoff/mastif.toml and make accuracy
 SIGNOFF_VALUES := $(BUILD)/signoff/mastif/spec/values.csv
 SIGNOFF_RUN := signoff run signoff/mastif.toml

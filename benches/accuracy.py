@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from frontend_op import ROOT, frontend_circuit, kit_resistor  # noqa: E402
-from integrator import STDCELLS, balanced_bits, control_waves, fit_run, printed_weights  # noqa: E402
+from integrator import STDCELLS, Clock, balanced_bits, control_waves, fit_run, printed_weights  # noqa: E402
 from mastif_model.accuracy import FIXED_LINE, accuracy  # noqa: E402
 from mastif_model.figures import NOMINAL_CODE, TRIM_CODES, FrontEndFigures, IntegratorFigures  # noqa: E402
 from mastif_model.loop import DEM_STATES  # noqa: E402
@@ -119,8 +119,8 @@ def integrator_runs_deck(header, netlist, runs, vdd):
     ngspice re-evaluates every device at a new option temp between two analyses, and alter loads
     each temperature's control waves, so the netlist is read and expanded once.
     """
-    waves = [control_waves(bits, vdd, INTEGRATOR_START_US, INTEGRATOR_RESET_CYCLES)[0]
-             for _, bits, _ in runs]
+    clock = Clock(start_us=INTEGRATOR_START_US, reset_cycles=INTEGRATOR_RESET_CYCLES)
+    waves = [control_waves(bits, vdd, clock)[0] for _, bits, _ in runs]
     vsel = " ".join(f"vsel{index}" for index in range(16))
     lines = [
         "* Mastif integrator at several temperatures, bit sequence and DEM rotations from the bench",
