@@ -269,7 +269,13 @@ def integrator_figures(header, netlist, work, vdd, vbe, dvbe, cycles=CYCLES, see
     text = run_ngspice(deck, os.path.join(work, f"{name}.log"), timeout_s=1800)
     printed_values(text, ["integrator_done"])
     weights = printed_weights(text) if capacitors else None
-    return fit_run(data, bits, vdd, vbe, dvbe, weights)
+    figures, summary = fit_run(data, bits, vdd, vbe, dvbe, weights)
+    if phases:
+        time, waves = read_wrdata(phases_path, 1 + len(PHASES))
+        summary["phases"] = (time, waves)
+    if plates:
+        summary["plates"] = read_wrdata(plates_path, 1 + len(PLATES))
+    return figures, summary
 
 
 def printed_weights(text):
@@ -307,14 +313,9 @@ def fit_run(data, bits, vdd, vbe, dvbe, weights=None, skip=0, least=3):
                    held_max=float(window_outputs[:-1].max()),
                    kinds={f"{('dvbe', 'vbe')[b]}_after_{('dvbe', 'vbe')[p]}": int(np.count_nonzero((bits == b) & (previous == p)))
                           for b in (0, 1) for p in (0, 1)})
+    summary["outputs"] = window_outputs
     if weights is not None:
         summary["weights"] = weights
-    if phases:
-        time, waves = read_wrdata(phases_path, 1 + len(PHASES))
-        summary["phases"] = (time, waves)
-        summary["outputs"] = window_outputs
-    if plates:
-        summary["plates"] = read_wrdata(plates_path, 1 + len(PLATES))
     return figures, summary
 
 
