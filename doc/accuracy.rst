@@ -14,35 +14,42 @@ How one sample is run
    and 100 C with ngspice's DC temperature sweep (192 sweeps, about 20 s).
 2. The integrator is driven by that front end through 16 cycles of a fixed bit sequence, with
    the DEM pointer and the VBE unit rotating as the controller turns them, at -40, 30 and 100 C.
-   Its four after-kind gains and eps are fitted at each temperature, normalised to the operating
-   point of the same DEM states, and the model interpolates them linearly in temperature. These
-   runs use trtol = 7 and 10 ns steps. Against trtol = 1 and 2 ns on the same nominal netlists
-   (the corner netlists of the CI run at 3b3494c, 16 cycles, the bench's seed, at the corner's own
-   temperature, integrator_figures called by hand), the four gains move by 0.002 to 0.015 % at
-   slow_cold (-40 C), by 0.011 to 0.035 % at typical (27 C) and by 0.005 to 0.054 % at fast_hot
-   (100 C), where the two VBE gains move most, and eps by 1.6e-5 to 2.5e-5 per volt. At mu = 0.62
-   a 0.05 % VBE gain moves mu by about 1.2e-4, some 0.08 C of reading at 100 C, which the trim at
-   30 C does not take out; the figures below carry that error of the settings. The trtol = 7 runs
-   took 69 s against 182 to 185 s.
+   The three runs share one ngspice process: `option temp` between the analyses re-evaluates
+   every device (tests/benches/test_temperature_switch.py checks it on the kit's PNP, an NMOS
+   with its mismatch and a poly resistor), and alter loads each temperature's control waves. The
+   clock starts at 0.5 us with one reset cycle, the matrix is solved with KLU, and the runs use
+   trtol = 7 and 10 ns steps. The four after-kind gains and eps are fitted at each temperature,
+   normalised to the operating point of the same DEM states, and the model interpolates them
+   linearly in temperature. The fit leaves out the first integrating cycle. That cycle follows
+   the reset cycle and is a few tenths of a millivolt off, and with it in the fit the rms
+   residual was 180 to 260 uV and gain_dvbe_after_dvbe up to 0.21 % low; without it the
+   residual is 20 to 50 uV (doc/failures.rst, "Accuracy run over CI's budget"). With the fit
+   fixed in both, these cuts moved error_c by at most 0.042 C on typical samples 1 to 5 against
+   three separate processes, a 4 us start and two reset cycles, and take three quarters of the
+   CPU time. Against trtol = 1 and 2 ns on the same nominal netlists (the corner netlists of
+   the CI run at 3b3494c, 16 cycles, the first cycle still in the fit) the four gains moved by
+   0.002 to 0.054 %, most at fast_hot, where 0.05 % of VBE gain is about 0.08 C of reading at
+   100 C.
 3. The sixteen sampling capacitor pairs are read from the same deck, so each VBE cycle takes the
    weight of the capacitor that sampled it.
 4. The model trims the part at 30 C over the sixteen codes with the fixed line, then converts
    once at every 0.05 C from -40 to 100 C (4096 cycles each, quantization included) and prints
    the peak |error| as error_c.
 
-A run took 2.7 CPU-minutes on average at slow_cold, 3.2 at typical and 4.7 at fast_hot in the
-runs below (several runs sharing the machine), so the 90 runs of the three corners take far longer
-than CI's budget, and the run cannot be cut to fit it (doc/failures.rst, "Accuracy run over CI's
-budget"). `make accuracy` runs them outside CI, and the inaccuracy row stays in signoff/pending
-with the figures below.
+A run took 231 s of CPU on average at fast_hot, with its 30 samples run eight at a time on an
+otherwise quiet machine, so the 90 runs of the three corners take about four times the CPU that CI
+has left, and the run cannot be cut to fit it (doc/failures.rst, "Accuracy run over CI's budget").
+`make accuracy` runs them outside CI, and the inaccuracy row stays in signoff/pending with the
+figures below.
 
 Results
 -------
 
 Runs of `make accuracy` (signoff sim sweeps/accuracy.toml accuracy at each corner, 30 samples,
-model fed by the schematic with the extracted core) at f44224c, the OTA with the one-node CMFB
-(the fast_hot run was made with an edit of doc/failures.rst uncommitted, so it is recorded as
-f44224c-dirty). The three corners took 320 CPU-minutes, six to ten runs at a time.
+model fed by the schematic with the extracted core). Typical and slow_cold ran at ee3d3be, two
+runs a corner at a time beside other work; fast_hot lost two samples to a merge in the same tree
+(doc/failures.rst, "Accuracy samples lost to a merge") and was run again whole at 593230f, whose
+bench is the same deck and fit. Mean and sigma are over the 30 samples, as signoff takes them.
 
 .. list-table::
    :header-rows: 1
@@ -54,26 +61,29 @@ f44224c-dirty). The three corners took 320 CPU-minutes, six to ten runs at a tim
      - Trim codes
      - eps at 30 C (per V)
    * - typical
-     - 0.750 C
-     - 0.423 C, 0.109 C
-     - 0.686 C
-     - 4 to 12
-     - -0.00056 to -0.00028
+     - 0.716 C
+     - 0.412 C, 0.101 C
+     - 0.602 C
+     - 4 to 11
+     - -0.00040 to -0.00007
    * - slow_cold
-     - 0.720 C
-     - 0.389 C, 0.110 C
-     - 0.679 C
-     - 3 to 10
-     - -0.00073 to +0.00016
+     - 0.596 C
+     - 0.365 C, 0.077 C
+     - 0.526 C
+     - 2 to 10
+     - -0.00069 to +0.00028
    * - fast_hot
-     - 0.831 C
-     - 0.477 C, 0.118 C
-     - 0.810 C
+     - 0.833 C
+     - 0.478 C, 0.118 C
+     - 0.809 C
      - 4 to 13
-     - -0.00072 to -0.00021
+     - -0.00056 to -0.00019
 
 The row (1.5 C) is met at every corner with 0.67 C of margin at the worst, fast_hot. The stretch
-row (0.5 C) is missed at every corner.
+row (0.5 C) is missed at every corner. Against the runs at f44224c (0.750, 0.720 and 0.831 C),
+whose fit still took in the cycle after the reset cycle, typical and slow_cold improved by 0.03
+and 0.12 C and fast_hot stayed. A slow_cold part now trims to code 2, two codes from the end of
+the range.
 
 .. image:: accuracy_error.png
 

@@ -55,7 +55,7 @@ The temperature is read from the count as
 
    T = A mu + B,   mu = count / 4096
 
-with A = 643.07 C and B = -296.82 C for every part. The line is chosen once from the nominal part
+with A = 643.18 C and B = -296.90 C for every part. The line is chosen once from the nominal part
 at the typical corner (make readout-line, from the accuracy bench's front end and integrator,
 schematic with the extracted core) and holds no curvature correction. One count is 0.157 C.
 
@@ -218,9 +218,9 @@ top bit) and by about 1.1 elsewhere. The curvature of VBE bows the reading of a 
 read exactly 30 C down by about 0.5 C at both -40 and 100 C, so the trim aims 0.19 C high, which
 centres that bow on zero.
 
-The tester works in counts. The count that reads the trim reading of 30.191 C is
+The tester works in counts. The count that reads the trim reading of 30.190 C is
 
-   (30.191 + 296.8245) x 4096 / 643.0688 = 2082.91
+   (30.190 + 296.8965) x 4096 / 643.1794 = 2083.01
 
 and the trim keeps the code whose mean count comes nearest it. The part must be held as follows
 while it is trimmed.
@@ -250,7 +250,7 @@ The steps are:
    ready after the wake-up).
 2. For each code from 0 to 15, change trim[3:0] just after a ready pulse, discard the count of the
    next ready, and add up the counts of the 16 conversions after it.
-3. Keep the code whose sum of 16 counts is nearest 16 x 2082.91 = 33326.6. Of two codes equally
+3. Keep the code whose sum of 16 counts is nearest 16 x 2083.01 = 33328.1. Of two codes equally
    near, keep the lower one. Tie trim[3:0] to the code kept.
 
 At 1 MHz the search takes 16 x 17 conversions of 4.097 ms, 1.11 s.

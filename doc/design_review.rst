@@ -268,3 +268,99 @@ that mended them.
        85.5 deg or more at the crossing corners.
      - make mismatch (integrator eps at ten samples, doc/crossings.rst), make accuracy
        (doc/accuracy.rst), the stability bench (cmfb_stability at every corner, in CI).
+
+Review of the signed-off candidate
+----------------------------------
+
+The macro with every row met but the inaccuracy row in CI was read again as a whole: a
+fresh-clone CI run, the 128-cycle runs read cycle by cycle, the accuracy bench on ten more
+samples, and short decks of the bias, units, PNP pair and phase generator at five corners. A
+circuit hunt found no serious fault. A second reading, as a chip team that must integrate the
+macro, gave most of the rows below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 22 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 23
+     - The inaccuracy row is met only outside CI
+     - high
+     - A run of the accuracy bench took 2.7 to 4.7 CPU-minutes, so its 90 runs would have doubled
+       CI, while the wakeup bench spent about 15 CPU-minutes a corner on the kit-cell controller
+       to time an analog settling and eight clock cycles.
+     - The wakeup bench runs the co-simulated controller (12.003 us at typical in 140 s of CPU;
+       the power bench's own wake-up with the kit-cell controller reads 12.001 us). The accuracy
+       run shares one ngspice process for its three integrator temperatures, uses KLU and a
+       shorter start, which cut its CPU time by a quarter and moved no sample's error by more
+       than 0.042 C. It still takes 150 to 230 s of CPU, so the 90 runs do not fit the 200
+       CPU-minutes of CI. Not mended: the row stays judged by make accuracy and pending (second
+       attempt in doc/failures.rst). The same work found that the bench's fit took in the cycle
+       after the reset cycle, which biased gain_dvbe_after_dvbe by up to 0.21 % and gave about
+       0.1 C of scatter from the bit sequence alone; the fit now leaves it out.
+     - make accuracy (doc/accuracy.rst); tests/benches/test_temperature_switch.py and the
+       accuracy bench's deck and fit tests.
+   * - 24
+     - The trim steps are uneven
+     - medium
+     - The unit current over the sixteen codes steps by 2.2 to 4.65 % at typical and 2.05 to
+       4.94 % at fast_hot, largest at codes 7 to 8 and 11 to 12, against 3.5 % planned: 0.13 to
+       0.27 C of reading a code, so a part can keep up to +-0.15 C after trim.
+     - Not mended yet: equal conductance steps in the trim resistor belong with the bias change
+       of the supply row.
+     - Accuracy bench (trim code and error of each sample); a trim sweep row is still to come.
+   * - 25
+     - The trim range is thin at the crossed resistor corners
+     - medium
+     - Over 30 samples parts use codes 3 to 10 at slow_cold and 4 to 13 at fast_hot, and ss with
+       res low or ff with res high moves the current by more than a code without a trim search.
+     - Not mended yet: the trim search at the crossed corners comes with the even trim.
+     - make accuracy (trim codes by corner, doc/accuracy.rst).
+   * - 26
+     - Aiming the trim 0.19 C high costs accuracy
+     - medium
+     - The aim moves the nominal part from code 8 to code 7, where the trim's own PTAT term tilts
+       the reading by -0.11 C at -40 C and +0.15 C at 100 C a code.
+     - Not mended yet: the offset moves into the read-out with the curvature-corrected line.
+     - Accuracy bench.
+   * - 27
+     - No curvature correction
+     - medium (stretch row)
+     - The nominal part keeps +-0.19 C of VBE curvature after the straight read-out, so the
+       0.5 C stretch row is out of reach as built.
+     - Not mended yet: a fixed polynomial in mu and a digital offset after the analog trim.
+     - inaccuracy_stretch row (printed, pending).
+   * - 28
+     - The bs pin is the net that drives the integrator's switches
+     - medium
+     - Any load or coupling on the chip's bs route reached the selection of the sampling units,
+       and the count outputs were flip-flop outputs without port buffers.
+     - Every output pin (bs, count[12:0], ready) leaves through a sky130_fd_sc_hd__buf_4 of its
+       own, and the controller's nets (bs_ctrl and the rest) drive the analog blocks. The
+       whole-circuit testbench loads every pin with a 0.2 pF MIM capacitor and an inv_1. The
+       typical conversion read mu_error 4.44e-5 against 4.51e-5 before (conversion bench at
+       5b515b7), every decision on the side of the output.
+     - Conversion bench with the loaded pins (function rows, in CI), which also prints each pin's
+       delay, setup and hold against clk.
+   * - 29
+     - The datasheet lacked what an integrator needs
+     - medium
+     - No output timing against the clock, en called asynchronous while the constraints timed it
+       against clk, no clock range, no word on a stopped clock, current only at typical, a trim
+       procedure of one conversion a code, and README and datasheet tables that disagreed.
+     - doc/datasheet.rst now has the pin timing at three corners (conversion bench), the en rule
+       (asynchronous, false path in the constraints, 0.2 us low resets fully, reset bench), the
+       clock range (48.5 to 52.5 % duty, 0.95 to 1.03 MHz, make clock), a stopped clock (discard
+       a conversion after 7.5 ms of stops), current by mode and corner (make current), a trim
+       procedure of 16 conversions a code with the tester's tolerances (make trim), and a
+       behavioural SystemVerilog model. Averaging cannot pick the noiseless code in 99 % of
+       parts: the share levels off at 92 to 95 %, since each code's mean count carries noise of
+       its own, so the procedure is sized by what a wrong code costs (at most 0.033 C in 99 % of
+       parts). Both results tables are written by tools/datasheet_table.py from the same runs.
+     - Reset bench (in CI); tests of the pin, clock, trim and table tools; make behavioural
+       (Icarus against the Python model, in make test).

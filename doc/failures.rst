@@ -436,7 +436,7 @@ CI over its time and CPU budget (met)
    minutes and 143 CPU-minutes (141.4 user, 1.3 system), the conversions taking 18.9 to 19.9
    minutes and power 18.6.
 
-Accuracy run over CI's budget (open, first attempt)
+Accuracy run over CI's budget (open, two attempts)
    One accuracy run (a part: front-end sweep, integrator runs at -40, 30 and 100 C, trim and
    read-out in the model) takes about 230 s, 250 to 290 s when two share the machine
    (`signoff sim -j 2 sweeps/accuracy.toml accuracy --corner typical --samples 2` at 3a0ad1d:
@@ -464,6 +464,54 @@ Accuracy run over CI's budget (open, first attempt)
    alone cost about 60 s at 30 and 100 C and more at -40 C, so a run stays above 60 s and the 90
    runs above 90 CPU-minutes, more than CI has left (23 CPU-minutes at c71aac3, 76 at 7c6e6c8). The inaccuracy row stays judged by
    `make accuracy` outside CI, and stays in signoff/pending with its figures.
+
+   Second attempt, at bb91e46 to ee3d3be, on typical samples 1 to 5 (`signoff sim -j 5
+   sweeps/accuracy.toml accuracy --corner typical --samples 5`, the machine shared with other
+   runs, so the CPU times are high by an unknown share). The bench as it was took 245 s of CPU a
+   run: sweep 18 s, integrator 106 s at -40 C, 76 s at 30 C and 88 s at 100 C (wall, loaded).
+
+   - Repeatability first. The same bench with only the bit sequence's seed changed (20262222 for
+     20261222) moved error_c by -0.014, +0.002, +0.063, +0.050 and -0.100 C, so the bench's own
+     figures carried about 0.1 C of scatter from the sequence.
+   - The cause is the first integrating cycle, which follows the reset cycle. Left out of the fit
+     (on sample 1's runs), the rms residual fell from 217 to 20 uV at 30 C, 264 to 29 uV at
+     100 C and 182 to 48 uV at -40 C, and gain_dvbe_after_dvbe rose by 0.21 % at 30 and 100 C
+     and 0.085 % at -40 C. Fits of the same runs that also leave out the second cycle agree to
+     0.02 %. The bench now leaves that cycle out (two cycles of each kind stay in the fit), and
+     the fixed line was chosen again with it (ee3d3be). The integrator and conversion benches
+     still fit it, diluted over 64 and 32 cycles.
+   - Three temperatures in one ngspice process (option temp and alter of the control waves, with
+     tests/benches/test_temperature_switch.py for the kit's PNP, NMOS and poly resistor), KLU
+     (gains the same to 1e-5 at 30 and 100 C, within 0.016 % at -40 C) and a 0.5 us start with
+     one reset cycle (within 0.009 %): with the fit fixed in both, the cut bench against the
+     whole one moved error_c by +0.042 (sample 1, as 0.4528 against 0.4948 C), 0, +0.006, 0 and
+     -0.036 C, all within 0.05 C, and took 218 s of CPU against 289 s (both at a load near 14).
+   - Rejected: the control lines without their kit buffers (35 % faster, but at 100 C
+     gain_vbe_after_dvbe moved by 0.1 % and eps by 2.4e-4, from the slower edges' charge
+     injection); a 20 ns step bound (5 to 10 % fewer iterations, residual back at 215 uV); Gear
+     integration (slower); itl4 = 40 (the same 43 054 iterations); designed sequences of 9 and
+     11 cycles with two of each kind (the gains then depend on the sequence by up to 0.1 %, and
+     error_c moved by up to 0.08 C from the one design to the other); the front-end sweep as one two-variable DC sweep (9.5 s against
+     15 s, but the operating points move by up to 15 uV, since each is converged only to
+     ngspice's tolerance from another starting point).
+   - At -40 C each time point takes 7.1 Newton iterations against 4.4 at 30 C, at about the same
+     number of points, so the cold run costs twice the others whatever is cut.
+
+   So a run stays near 150 to 230 s of CPU (231 s on average over the 30 fast_hot runs of `make
+   accuracy` at 593230f, eight at a time on a quiet machine), and the 90 runs would take about
+   300 CPU-minutes, more than the 200 of the whole of CI, even with the wakeup bench on the
+   co-simulated controller (140 s at typical against about 15 minutes) and the integrator bench
+   (593 s at typical) out of CI. The row stays judged by `make accuracy`, on the cut bench, and
+   stays in signoff/pending.
+
+Accuracy samples lost to a merge
+   The fast_hot accuracy run at ee3d3be (`make accuracy`) lost its samples 29 and 30 with a
+   NameError in benches/integrator.py: the bench reads its Python at run time, and the clock
+   runs' branch was merged into the same tree while the run went on. The merge had also moved the
+   reading of the phase and plate waveforms into fit_run, where their paths are not known, which
+   would have broken every bench that calls integrator_figures. The reading went back into
+   integrator_figures (593230f, checked by a 16-cycle call with phases at typical), and the
+   fast_hot corner was run again whole at 593230f, with no merge into the tree while it ran.
 
 Wake-up bench over its time limit on a loaded machine
    The wakeup bench at typical, which takes about 22 CPU-minutes, did not finish within
