@@ -306,7 +306,11 @@ a78da23 and are written to model/verilog/mastif_figures.svh by ``make behavioura
 delays were measured at typical in the wakeup bench's deck at a78da23, run by hand to 16 us
 with clk, p1, bs, the strobe and the comparator output saved, from clk or en crossing half the
 supply. That run ends before the first conversion does, so count and ready take the delay of
-int_rst, which leaves a flip-flop on the same p1 edge through one more buffer.
+int_rst, which leaves a flip-flop on the same p1 edge through one more buffer. Those delays
+predate the output pins' own buffers and loads: at the pins the conversion bench measures
+58.0 ns for count and ready and 26.8 to 27.2 ns for bs at typical (Pin timing), so the model's
+defaults are 3.6 ns early. Set P1_RISE_NS and P1_FALL_NS to the Pin timing figures of the
+corner that the chip's simulation stands for.
 
 The model leaves out noise, mismatch, the supply and the process corners. Every instance is the
 nominal typical part, so a count depends only on the temperature and the trim code. vdd and vss
@@ -400,7 +404,10 @@ doc/accuracy.rst).
    :alt: error after trim at 30 C against temperature, 30 mismatch samples
 
 The bias starts as en rises, bias_ok releases the controller's reset through two clock cycles,
-eight reset cycles follow, and the first decision that counts comes 12.0 us after en.
+eight reset cycles follow, and the first decision that counts comes 12.0 us after en. The wakeup
+bench runs the controller's RTL co-simulated in Icarus (12.003 us at typical), and the power
+bench, which runs the kit-cell controller, reads 12.001 us from the same deck's measure (both
+`signoff sim` on the tree committed as 7a8542c, schematic with the extracted core).
 
 .. image:: wakeup_typical.png
    :alt: wake-up at typical, vpb settling and the controller's reset and clock

@@ -436,6 +436,21 @@ CI over its time and CPU budget (met)
    minutes and 143 CPU-minutes (141.4 user, 1.3 system), the conversions taking 18.9 to 19.9
    minutes and power 18.6.
 
+   With the wakeup bench on the co-simulated controller, the output pins buffered and loaded, and
+   the reset bench added, `.ci/run` on a fresh clone at f4b6edd (empty HOME) passed in 28.2
+   minutes and 131 CPU-minutes (129.8 user, 1.4 system): pytest 416 passed, core SIGNOFF PASS,
+   mastif SIGNOFF OPEN with only the pending inaccuracy row open. The wakeup bench now takes
+   about 2.5 CPU-minutes a corner, but each conversion took about 24 minutes against 17.5 to 20,
+   with the pins' nodes saved and their loads, so the conversions are again the long path. Its
+   three conversions were read cycle by cycle (a script outside the repository on
+   conversion.data, with the bench's own reader): every decision is on the side of the held
+   output, the nearest at 1.9 to 2.2 mV; the model's bits equal the circuit's in all 128 cycles;
+   the first step, after the reset cycle, is 169 to 371 uV short of the fitted model, and every
+   later step is within 90 uV of it. By kind the later steps sit at means of -5 to +69 uV with
+   spreads of 4 to 16 uV; the largest mean, +69 uV for dVBE after dVBE at slow_cold, is the
+   conversion bench's own fit taking in that first step, as found for the accuracy bench
+   ("Accuracy run over CI's budget", second attempt).
+
 Accuracy run over CI's budget (open, two attempts)
    One accuracy run (a part: front-end sweep, integrator runs at -40, 30 and 100 C, trim and
    read-out in the model) takes about 230 s, 250 to 290 s when two share the machine

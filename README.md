@@ -44,27 +44,27 @@ met, and figures not yet measured, stand in signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot | Margin | Source | Run |
 |---|---|---|---|---|---|---|---|
-| comparator_decisions | at most 0 | 0 | 0 | 0 | 0 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| comparator_time | at most 100 ns | 0.600 | 1.18 | 0.440 | 98.8 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| frontend_inaccuracy | at most 1.5 C | 0.403 | 0.367 | 0.488 | 1.01 | model fed by the front end's schematic and extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| function_typical | at most 0.001 | 4.51e-05 |  |  | 0.000955 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| function | at most 0.001 | 4.51e-05 | 0.000102 | 1.56e-05 | 0.000898 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| ratio | 4.9975 to 5.0025 | 5.0002 | 5.0003 | 5.0001 | 0.00218 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| standby | at most 2 uA |  |  | 0.427 | 1.57 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| wakeup | at most 20 us | 12.0 | 12.0 | 12.0 | 8.00 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| power | at most 70 uA | 39.0 |  |  | 31.0 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| startup | -2 to 2 % | 0.000239 | 4.31e-05 | 3.75e-05 | 2.00 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| ota_stability | at least 60 deg | 94.3 | 104 | 89.5 | 29.5 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| cmfb_stability | at least 45 deg | 87.2 | 90.7 | 85.8 | 40.8 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| inaccuracy | at most 1.5 C | 0.750 | 0.720 | 0.831 | 0.669 | model fed by the blocks' schematics and the extracted core | make accuracy at f44224c |
-| inaccuracy_stretch (stretch) | at most 0.5 C | 0.750 | 0.720 | 0.831 | -0.331 | model fed by the blocks' schematics and the extracted core | make accuracy at f44224c |
-| resolution | at most 0.1 C | 0.0525 | 0.0500 | 0.0548 | 0.0452 | model with .noise of the schematics and the extracted core | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| supply_sensitivity (stretch) | at most 0.2 C/V | 0.559 | 0.469 | 0.742 | -0.542 | model fed by the front end's schematic and extracted core, ideal integrator | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| logic_bench | at most 0 | 0 |  |  | 0 | RTL and kit cell models in Icarus | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| logic_reset | at most 0 | 0 |  |  | 0 | RTL and kit cell models in Icarus | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| logic_setup_slack | at least 0 ns | 298 |  |  | 298 | routed controller (OpenROAD) | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| logic_hold_slack | at least 0 ns | 0.145 |  |  | 0.145 | routed controller (OpenROAD) | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
-| logic_route | at most 0 | 0 |  |  | 0 | routed controller (OpenROAD) | signoff run signoff/mastif.toml, .ci/run at 7c6e6c8 |
+| comparator_decisions | at most 0 | 0 | 0 | 0 | 0 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| comparator_time | at most 100 ns | 0.600 | 1.18 | 0.440 | 98.8 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| frontend_inaccuracy | at most 1.5 C | 0.430 | 0.395 | 0.442 | 1.06 | model fed by the front end's schematic and extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| function_typical | at most 0.001 | 4.44e-05 |  |  | 0.000956 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| function | at most 0.001 | 4.44e-05 | 0.000102 | 1.89e-05 | 0.000898 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| ratio | 4.9975 to 5.0025 | 5.0002 | 5.0003 | 5.0001 | 0.00218 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| standby | at most 2 uA |  |  | 0.438 | 1.56 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| wakeup | at most 20 us | 12.0 | 12.0 | 12.0 | 8.00 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| power | at most 70 uA | 39.2 |  |  | 30.8 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| startup | -2 to 2 % | 0.000239 | 4.31e-05 | 3.75e-05 | 2.00 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| ota_stability | at least 60 deg | 94.3 | 104 | 89.5 | 29.5 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| cmfb_stability | at least 45 deg | 87.2 | 90.7 | 85.8 | 40.8 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| inaccuracy | at most 1.5 C | 0.716 | 0.596 | 0.833 | 0.667 | model fed by the blocks' schematics and the extracted core | make accuracy at ee3d3be, fast_hot at 593230f |
+| inaccuracy_stretch (stretch) | at most 0.5 C | 0.716 | 0.596 | 0.833 | -0.333 | model fed by the blocks' schematics and the extracted core | make accuracy at ee3d3be, fast_hot at 593230f |
+| resolution | at most 0.1 C | 0.0525 | 0.0500 | 0.0548 | 0.0452 | model with .noise of the schematics and the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| supply_sensitivity (stretch) | at most 0.2 C/V | 0.559 | 0.469 | 0.742 | -0.542 | model fed by the front end's schematic and extracted core, ideal integrator | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| logic_bench | at most 0 | 0 |  |  | 0 | RTL and kit cell models in Icarus | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| logic_reset | at most 0 | 0 |  |  | 0 | RTL and kit cell models in Icarus | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| logic_setup_slack | at least 0 ns | 298 |  |  | 298 | routed controller (OpenROAD) | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| logic_hold_slack | at least 0 ns | 0.145 |  |  | 0.145 | routed controller (OpenROAD) | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| logic_route | at most 0 | 0 |  |  | 0 | routed controller (OpenROAD) | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
 
 <!-- end of results -->
 
@@ -72,7 +72,7 @@ The figures below are not rows of the specification and are kept by hand.
 
 | Figure | Typical | Slow, cold | Fast, hot | Run |
 |---|---|---|---|---|
-| Decisions against the sign of the integrator output (of 127), output range | 0, -0.16 to +0.17 V | 0, -0.18 to +0.13 V | 0, -0.13 to +0.21 V | conversion bench, `.ci/run` at 7c6e6c8, schematic with the extracted core |
+| Decisions against the sign of the integrator output (of 127), output range | 0, -0.16 to +0.17 V | 0, -0.18 to +0.13 V | 0, -0.13 to +0.21 V | conversion bench, `.ci/run` at f4b6edd, schematic with the extracted core |
 | Ratio over its 10 mismatch samples | 4.99996 to 5.00019 | 4.99995 to 5.00032 | 4.99996 to 5.00011 | `signoff run signoff/core.toml`, extracted core |
 | Off-switch leakage, share of the unit current (at most 0.005 %) | | | 3.0e-5 % | `signoff run signoff/core.toml`, extracted core |
 | Integrator after-kind step gains (aim within 0.1 %), eps per volt of held output (aim 0.001/V) | 0.99863 to 1.0004, -0.00037 | 0.99852 to 1.0029, -0.00037 | 0.99898 to 0.99970, -0.00051 | integrator bench, `signoff sim` at f44224c, schematic with the extracted core |
@@ -85,12 +85,12 @@ runs of the whole circuit, the comparator and the integrator are in doc/crossing
 misses.
 
 The typical conversion reads mu = 0.50363 (64 ones in 128 cycles, residue-corrected) against
-0.50358 from the model (`.ci/run` at 7c6e6c8). The fixed read-out line
+0.50358 from the model (`.ci/run` at f4b6edd). The fixed read-out line
 (model/mastif_model/fixed_line.py) turns it into 27.0 C at 27 C, at code 8 before trim. The model's bits equal
 the circuit's in all 128 cycles at each corner, and the DEM pointer follows its rule in every
 cycle (dem_violations = 0).
 
-![Integrator output, bitstream and DEM state over the typical whole-circuit run of `.ci/run` at 7c6e6c8](doc/conversion_typical.png)
+![Integrator output, bitstream and DEM state over the typical whole-circuit run of `.ci/run` at f4b6edd](doc/conversion_typical.png)
 
 ## Use
 
@@ -128,11 +128,18 @@ specification's rows, copied unchanged into signoff/mastif.limits.toml. Its last
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list, signoff/pending, which CI prints. `.ci/run` builds from source, runs the tests
 and `signoff run` on every configuration in signoff/. On a fresh clone, with an empty HOME, it
-took 19.9 minutes and 124 CPU-minutes on 8 cores at 7c6e6c8 and 22.0 minutes and 143
-CPU-minutes at 35b429f (28.6 to 33.7 minutes and 158 to 184 CPU-minutes in three runs before
-the conversion bench ran its integrator fit beside its whole-circuit run); the longest runs are
-the three whole-circuit conversions and the power bench, 17.5 to 20 minutes each. The accuracy bench's 90 runs do not fit this budget and run
-outside CI (`make accuracy`, doc/failures.rst).
+took 28.2 minutes and 131 CPU-minutes on 8 cores at f4b6edd (129.8 user, 1.4 system), with
+pytest 416 passed, core SIGNOFF PASS and mastif SIGNOFF OPEN, whose only open row is inaccuracy.
+The longest runs are the three whole-circuit conversions, about 24 minutes each, and the power
+bench. The wakeup bench runs the co-simulated controller and reads 12.003 us at typical, where
+the power bench, with the kit-cell controller, reads 12.001 us from the same measure. The
+accuracy bench's 90 runs need about 300 CPU-minutes and run outside CI (`make accuracy`,
+doc/accuracy.rst, doc/failures.rst).
+
+`signoff run --release` was run once on each configuration, on the clean clone of f4b6edd after
+its CI run: signoff/core.toml ended SIGNOFF PASS (0.5 minutes), and signoff/mastif.toml ended
+SIGNOFF FAIL (30 minutes), its one failed item the inaccuracy row, which has no bench in the
+configuration and is pending. No release is cut while the inaccuracy row stands in signoff/pending.
 
 ## Layout of the repository
 
