@@ -38,7 +38,10 @@ How one sample is run
 
 A run took 231 s of CPU on average at fast_hot, with its 30 samples run eight at a time on an
 otherwise quiet machine, so the 90 runs of the three corners take about four times the CPU that CI
-has left, and the run cannot be cut to fit it (doc/failures.rst, "Accuracy run over CI's budget").
+has left, and the run cannot be cut to fit it (doc/failures.rst, "Accuracy run over CI's budget",
+three attempts): each part needs its own integrator at all three temperatures, since a part's
+30 C figures carried to -40 and 100 C by the corner's mean shape move single parts by up to
+0.17 C (`python3 tools/accuracy_parts.py --shape-from-mean` on the runs below).
 `make accuracy` runs them outside CI, and the inaccuracy row stays in signoff/pending with the
 figures below.
 

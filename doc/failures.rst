@@ -451,7 +451,7 @@ CI over its time and CPU budget (met)
    conversion bench's own fit taking in that first step, as found for the accuracy bench
    ("Accuracy run over CI's budget", second attempt).
 
-Accuracy run over CI's budget (open, two attempts)
+Accuracy run over CI's budget (open, three attempts)
    One accuracy run (a part: front-end sweep, integrator runs at -40, 30 and 100 C, trim and
    read-out in the model) takes about 230 s, 250 to 290 s when two share the machine
    (`signoff sim -j 2 sweeps/accuracy.toml accuracy --corner typical --samples 2` at 3a0ad1d:
@@ -518,6 +518,23 @@ Accuracy run over CI's budget (open, two attempts)
    co-simulated controller (140 s at typical against about 15 minutes) and the integrator bench
    (593 s at typical) out of CI. The row stays judged by `make accuracy`, on the cut bench, and
    stays in signoff/pending.
+
+   Third attempt, on the stored runs of `make accuracy` (typical and slow_cold at ee3d3be,
+   fast_hot at 593230f): could a part's integrator be run at 30 C only, which would cut a run to
+   the sweep and one transient, with the other temperatures from the corner's mean temperature
+   shape? `python3 tools/accuracy_parts.py --shape-from-mean` reruns each part's trim and
+   read-out in the model with its own 30 C figures carried to -40 and 100 C by the mean shape of
+   the 30 parts. Mean + 3 sigma moved from 0.716 to 0.685 C at typical, 0.596 to 0.624 C at
+   slow_cold and 0.833 to 0.826 C at fast_hot, but single parts moved by up to 0.121, 0.137 and
+   0.171 C, and 5, 6 and 12 of the 30 by more than 0.05 C, so the cut fails the criterion the
+   other cuts were held to. A part's gains at -40 and 100 C follow its own 30 C gains with
+   correlations of 0.75 to 0.98, and its eps with -0.30 to 0.97, so the rest is mismatch of its
+   own at each temperature. With the mean figures at every temperature (no integrator run of
+   its own) parts moved by up to 0.24 to 0.35 C. So each part needs its own integrator at three
+   temperatures, which costs about 150 s of CPU beside a sweep of about 20 s: the 90 runs
+   cannot come under about 225 CPU-minutes, more than all of CI may take, whatever else is
+   cut. After three attempts the row stays judged by `make accuracy` and printed in
+   signoff/pending as unmet in CI, with its figures.
 
 Accuracy samples lost to a merge
    The fast_hot accuracy run at ee3d3be (`make accuracy`) lost its samples 29 and 30 with a
