@@ -168,7 +168,7 @@ ACCURACY_CORNERS := typical slow_cold fast_hot
 ACCURACY_JOBS := 4
 ACCURACY_RUNS := $(ACCURACY_CORNERS:%=$(SWEEP_DIR)/accuracy/accuracy.%.status)
 
-.PHONY: accuracy accuracy-runs readout-line
+.PHONY: accuracy accuracy-runs readout
 accuracy: deps all
 	$(MAKE) --no-print-directory accuracy-runs
 	$(call sweep_check,$(ACCURACY_RUNS))
@@ -178,9 +178,9 @@ accuracy-runs: $(ACCURACY_RUNS)
 $(SWEEP_DIR)/accuracy/%.status: FORCE
 	$(call sweep_run,signoff sim -j $(ACCURACY_JOBS) $(ACCURACY) $(call bench_of,$*) --corner $(call corner_of,$*) --out $(SWEEP_DIR)/accuracy/$*)
 
-# the fixed read-out line, from the nominal part at the typical corner
+# the fixed read-out polynomial, from the nominal part at the typical corner
 NOMINAL_PART := $(SWEEP_DIR)/nominal/spec/accuracy/typical/part.json
-readout-line: deps all
+readout: deps all
 	signoff sim -j 1 $(ACCURACY) accuracy --corner typical --samples 0 --out $(SWEEP_DIR)/nominal
 	python3 tools/readout_line.py --part $(NOMINAL_PART)
 

@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from frontend_op import ROOT, frontend_circuit, kit_resistor  # noqa: E402
 from integrator import STDCELLS, Clock, balanced_bits, control_waves, fit_run, printed_weights  # noqa: E402
-from mastif_model.accuracy import FIXED_LINE, accuracy  # noqa: E402
+from mastif_model.accuracy import FIXED_READOUT, accuracy  # noqa: E402
 from mastif_model.figures import NOMINAL_CODE, TRIM_CODES, FrontEndFigures, IntegratorFigures  # noqa: E402
 from mastif_model.loop import DEM_STATES  # noqa: E402
 from mastif_model.spice import printed_values, run_ngspice  # noqa: E402
@@ -229,9 +229,10 @@ def main():
     with open(os.path.join(work, "part.json"), "w") as handle:
         json.dump(part, handle)
 
-    result = accuracy(front_end, integrator, FIXED_LINE, weights)
+    result = accuracy(front_end, integrator, FIXED_READOUT, weights)
     errors = result["errors_c"]
     print(f"trim_code = {result['code']}")
+    print(f"trim_offset_c = {result['offset_c']:.2f}")
     print(f"error_min_c = {errors.min():.4f}")
     print(f"error_max_c = {errors.max():.4f}")
     np.savetxt(os.path.join(work, "error_curve.txt"),

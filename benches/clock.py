@@ -13,7 +13,7 @@ sys.path[:0] = [os.path.join(HERE, "..", "model"), os.path.join(HERE, "..", "too
 
 from frontend_op import frontend_states  # noqa: E402
 from integrator import EDGE_NS, PHASES, RESET_CYCLES, Clock, integrator_figures  # noqa: E402
-from mastif_model.accuracy import FIXED_LINE  # noqa: E402
+from mastif_model.accuracy import FIXED_READOUT  # noqa: E402
 from mastif_model.batch import CYCLES as CONVERSION_CYCLES  # noqa: E402
 from mastif_model.loop import TRANSFER_DVBE, TRANSFER_VBE  # noqa: E402
 from mastif_model.sensitivity import FIGURES, figure_tolerances, reading_shift  # noqa: E402
@@ -238,7 +238,7 @@ def main():
         print(f"figures_hold_{name} = {int(good)}")
 
     if arguments.stop:
-        allowed_v = READING_SHIFT_C * CONVERSION_CYCLES * step / FIXED_LINE.slope_c
+        allowed_v = READING_SHIFT_C * CONVERSION_CYCLES * step / FIXED_READOUT.slope_c
         print(f"allowed_output_change_v = {allowed_v:.4f}")
     for level in arguments.stop or []:
         # the stop lies in the middle of the run, in the phase that the clock's level selects

@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "model"))
 sys.path.insert(0, HERE)
 
 from accuracy import front_end_sweep  # noqa: E402
-from mastif_model.accuracy import FIXED_LINE, TRIM_TEMPERATURE_C  # noqa: E402
+from mastif_model.accuracy import FIXED_READOUT, TRIM_TEMPERATURE_C  # noqa: E402
 from mastif_model.batch import CYCLES  # noqa: E402
 from mastif_model.figures import NOMINAL_CODE  # noqa: E402
 from mastif_model.trim import (changed_code_count, part_states, pick_rates, right_codes,  # noqa: E402
@@ -60,7 +60,7 @@ def main():
     noise = noise_figures(header, netlist, work, vdd)
     cycle_rms = max(noise["total_dvbe_cycle_rms"], noise["total_vbe_cycle_rms"])
     front_end = front_end_sweep(header, netlist, work, vdd)
-    lsb_c = FIXED_LINE.slope_c / CYCLES
+    lsb_c = FIXED_READOUT.slope_c / CYCLES
     print(f"cycle_noise_uv = {cycle_rms * 1e6:.1f}")
     print(f"target_count = {target_count():.3f}")
 

@@ -18,7 +18,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 
-from mastif_model.accuracy import FIXED_LINE, accuracy  # noqa: E402
+from mastif_model.accuracy import FIXED_READOUT, accuracy  # noqa: E402
 from mastif_model.batch import INTEGRATOR_NAMES  # noqa: E402
 from mastif_model.figures import FrontEndFigures, IntegratorFigures  # noqa: E402
 
@@ -72,7 +72,7 @@ def shape_from_mean(tables):
 
 def error_c(args):
     front_end, table, weights = args
-    return abs(accuracy(front_end, figures_of(table), FIXED_LINE, weights)["peak_c"])
+    return abs(accuracy(front_end, figures_of(table), FIXED_READOUT, weights)["peak_c"])
 
 
 def mean_3sigma(values):

@@ -16,7 +16,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 sys.path.insert(0, HERE)
 
-from mastif_model.accuracy import FIXED_LINE, conversion_mu, reading, temperature_grid  # noqa: E402
+from mastif_model.accuracy import FIXED_READOUT, conversion_mu, reading, temperature_grid  # noqa: E402
 from mastif_model.figures import NOMINAL_CODE  # noqa: E402
 from readout_line import read_part  # noqa: E402
 
@@ -38,7 +38,7 @@ def main():
         front_end, integrator = read_part(path)
         mu = conversion_mu(front_end, temperatures, NOMINAL_CODE, integrator, residue=True)
         axis.plot(temperatures, mu, label=corner)
-        below.plot(temperatures, reading(mu, FIXED_LINE) - temperatures, label=corner)
+        below.plot(temperatures, reading(mu, FIXED_READOUT) - temperatures, label=corner)
     axis.set_ylabel("mu at trim code 8")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)

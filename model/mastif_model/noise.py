@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .accuracy import FIXED_LINE, conversion_mu, reading
+from .accuracy import FIXED_READOUT, conversion_mu, reading, reading_slope
 from .batch import CYCLES
 from .figures import KELVIN, NOMINAL_CODE
 from .loop import TRANSFER_DVBE, TRANSFER_VBE
@@ -55,7 +55,7 @@ def mean_cycle_noise(dvbe_cycle_rms, vbe_cycle_rms, mu):
 
 
 def resolution(front_end, noise_rms, temperatures_c=(-40.0, 30.0, 100.0), code=NOMINAL_CODE,
-               integrator=None, line=FIXED_LINE, repeats=REPEATS, seed=1):
+               integrator=None, readout=FIXED_READOUT, repeats=REPEATS, seed=1):
     """rms reading error of one conversion about its mean, at each temperature, and the worst.
 
     Each temperature gets `repeats` conversions with Gaussian noise of noise_rms in every cycle
@@ -78,14 +78,15 @@ def resolution(front_end, noise_rms, temperatures_c=(-40.0, 30.0, 100.0), code=N
         raise ValueError("noise_rms must be finite and not negative")
 
     # one LSB around each temperature, moved inside the front end's range at its ends
-    lsb_c = line.slope_c / CYCLES
+    centres = conversion_mu(front_end, temperatures, code, integrator, residue=True)
+    lsb_c = reading_slope(centres, readout) / CYCLES
     starts = np.clip(temperatures - lsb_c / 2, known[0], known[-1] - lsb_c)
-    spread = (np.arange(repeats) + 0.5) / repeats * lsb_c
-    points = (starts[:, None] + spread[None, :]).ravel()
+    spread = (np.arange(repeats) + 0.5) / repeats
+    points = (starts[:, None] + spread[None, :] * lsb_c[:, None]).ravel()
     generator = np.random.default_rng(seed)
     mu = conversion_mu(front_end, points, code, integrator, noise_rms=np.repeat(noise, repeats),
                        generator=generator)
-    errors = (reading(mu, line) - points).reshape(temperatures.size, repeats)
+    errors = (reading(mu, readout) - points).reshape(temperatures.size, repeats)
     rms = errors.std(axis=1)
     worst = int(np.argmax(rms))
     return dict(rms_c=rms, worst_c=float(rms[worst]),

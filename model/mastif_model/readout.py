@@ -1,10 +1,10 @@
 """Temperature from the bitstream density."""
 
-from .fixed_line import OFFSET_C, SLOPE_C
+from .accuracy import FIXED_READOUT, reading
 
 
-def temperature(mu, slope=SLOPE_C, offset=OFFSET_C):
-    """T = A mu + B, in degrees Celsius, with the fixed line of every part unless given."""
+def temperature(mu, readout=FIXED_READOUT, offset_c=0.0):
+    """P(mu) + d, in degrees Celsius, with the fixed read-out of every part unless given."""
     if not 0.0 < mu < 1.0:
         raise ValueError(f"mu {mu} is outside 0 to 1")
-    return slope * mu + offset
+    return float(reading(mu, readout, offset_c))

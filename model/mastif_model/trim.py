@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .accuracy import FIXED_LINE, TRIM_TEMPERATURE_C, error_curve
+from .accuracy import FIXED_READOUT, TRIM_TEMPERATURE_C, check_readout, digital_offset, error_curve
 from .batch import CYCLES, corrected_mu, run_conversions
 from .figures import TRIM_CODES
 from .loop import DEM_STATES, VBE_UNITS
@@ -10,15 +10,24 @@ from .loop import DEM_STATES, VBE_UNITS
 CHUNK = 100_000
 
 
-def target_count(line=FIXED_LINE):
-    """The count that reads the trim reading, (T_trim - B) 4096 / A, as a fraction."""
-    if not (np.isfinite(line.slope_c) and line.slope_c > 0 and np.isfinite(line.offset_c)
-            and np.isfinite(line.trim_reading_c)):
-        raise ValueError(f"line {line} is not usable")
-    return (line.trim_reading_c - line.offset_c) * CYCLES / line.slope_c
+def target_count(readout=FIXED_READOUT):
+    """The count whose reading is the trim reading, as a fraction: mu0 4096 for a trim reading of
+    30 C."""
+    coefficients = check_readout(readout)
+    if readout.trim_reading_c == TRIM_TEMPERATURE_C:
+        return readout.mu0 * CYCLES
+    # the root of P(mu) = trim reading nearest mu0
+    roots = np.roots(np.r_[coefficients[::-1], TRIM_TEMPERATURE_C - readout.trim_reading_c])
+    real = roots[np.abs(roots.imag) < 1e-12].real
+    if real.size == 0:
+        raise ValueError(f"read-out {readout} never reads {readout.trim_reading_c} C")
+    mu = readout.mu0 + real[np.argmin(np.abs(real))]
+    if not 0 < mu < 1:
+        raise ValueError(f"read-out {readout} reads {readout.trim_reading_c} C outside 0 < mu < 1")
+    return mu * CYCLES
 
 
-def choose_code(counts, line=FIXED_LINE):
+def choose_code(counts, readout=FIXED_READOUT):
     """The code whose mean count is nearest the target count, and the mean counts.
 
     counts holds one row for each of the sixteen codes, each with the same number of
@@ -33,8 +42,19 @@ def choose_code(counts, line=FIXED_LINE):
         raise ValueError(f"counts must lie between 0 and {CYCLES}")
     # sums against n times the target, so that equal distances compare exactly
     sums = counts.sum(axis=1)
-    distance = np.abs(sums - counts.shape[1] * target_count(line))
+    distance = np.abs(sums - counts.shape[1] * target_count(readout))
     return int(np.argmin(distance)), sums / counts.shape[1]
+
+
+def choose_offset(counts, readout=FIXED_READOUT):
+    """Digital offset (C) from the conversions at the kept code: the trim reading less the reading
+    of their mean count, in steps of 0.01 C."""
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size == 0 or not np.issubdtype(counts.dtype, np.integer):
+        raise ValueError("counts need a non-empty row of whole numbers")
+    if np.any(counts <= 0) or np.any(counts >= CYCLES):
+        raise ValueError(f"counts must lie between 0 and {CYCLES}, both left out")
+    return digital_offset(counts.mean() / CYCLES, readout)
 
 
 def part_states(front_end, temperature_c, vbe_offsets, codes=None):
@@ -79,17 +99,17 @@ def trim_counts(vbe, dvbe, conversions, noise_rms=0.0, generator=None, exact=Fal
     return counts.reshape(shape), (CYCLES * mu).reshape(shape)
 
 
-def right_codes(vbe, dvbe, line=FIXED_LINE):
+def right_codes(vbe, dvbe, readout=FIXED_READOUT):
     """Codes that each part keeps without noise: from one conversion's count, and from the
     residue-corrected count, which leaves the quantization out."""
     counts, exact = trim_counts(vbe, dvbe, 1, exact=True)
-    target = target_count(line)
-    by_count = np.array([choose_code(part, line)[0] for part in counts])
+    target = target_count(readout)
+    by_count = np.array([choose_code(part, readout)[0] for part in counts])
     by_exact = np.argmin(np.abs(exact[:, :, 0] - target), axis=1)
     return by_count, by_exact, counts[:, :, 0], exact[:, :, 0]
 
 
-def pick_rates(vbe, dvbe, conversions, noise_rms, seed=1, line=FIXED_LINE, window=2,
+def pick_rates(vbe, dvbe, conversions, noise_rms, seed=1, readout=FIXED_READOUT, window=2,
                reference_conversions=None):
     """How often a noisy trim keeps each part's right code, for each number of conversions a code.
 
@@ -104,7 +124,7 @@ def pick_rates(vbe, dvbe, conversions, noise_rms, seed=1, line=FIXED_LINE, windo
     """
     if not (np.isfinite(noise_rms) and noise_rms > 0):
         raise ValueError("noise_rms must be positive")
-    by_count, by_exact, quiet, exact = right_codes(vbe, dvbe, line)
+    by_count, by_exact, quiet, exact = right_codes(vbe, dvbe, readout)
     low = np.minimum(by_count, by_exact) - window
     high = np.maximum(by_count, by_exact) + window
     if np.any(low < 0) or np.any(high >= TRIM_CODES):
@@ -112,7 +132,7 @@ def pick_rates(vbe, dvbe, conversions, noise_rms, seed=1, line=FIXED_LINE, windo
     span = int(np.max(high - low)) + 1
     picks = np.minimum(low[:, None] + np.arange(span)[None, :], TRIM_CODES - 1)
     parts = np.arange(by_exact.size)[:, None]
-    target = target_count(line)
+    target = target_count(readout)
     generator = np.random.default_rng(seed)
 
     def kept_codes(count):
@@ -121,7 +141,7 @@ def pick_rates(vbe, dvbe, conversions, noise_rms, seed=1, line=FIXED_LINE, windo
         for part in range(by_exact.size):
             counts = np.repeat(quiet[part][:, None], count, axis=1)
             counts[picks[part]] = noisy[part]
-            kept[part] = choose_code(counts, line)[0]
+            kept[part] = choose_code(counts, readout)[0]
         return kept
 
     by_mean = None if reference_conversions is None else kept_codes(reference_conversions)
@@ -169,12 +189,13 @@ def shifted(front_end, vbe_offset):
     return type(front_end)(front_end.temperatures_c, front_end.vbe + vbe_offset, front_end.dvbe)
 
 
-def temperature_error_cost(front_end, errors_c, vbe_offsets, line=FIXED_LINE, temperatures_c=None):
+def temperature_error_cost(front_end, errors_c, vbe_offsets, readout=FIXED_READOUT,
+                           temperatures_c=None):
     """Change of the error after trim (C) when the die sits errors_c away from 30 C during trim.
 
-    Each part is trimmed without noise at 30 C + error by its residue-corrected readings and
-    read over the temperatures, residue-corrected too, so that the quantization does not hide the
-    change. Returns, for each error, the mean change over parts and temperatures against a trim
+    Each part is trimmed without noise at 30 C + error, code and digital offset, by its
+    residue-corrected readings and read over the temperatures, residue-corrected too, so that the
+    quantization does not hide the change. Returns, for each error, the mean change over parts and temperatures against a trim
     at exactly 30 C, and the largest and smallest change of any part at any temperature.
     """
     errors = np.asarray(errors_c, dtype=float)
@@ -189,9 +210,12 @@ def temperature_error_cost(front_end, errors_c, vbe_offsets, line=FIXED_LINE, te
 
     def trimmed(error):
         vbe, dvbe = part_states(front_end, TRIM_TEMPERATURE_C + error, offsets)
-        _, codes, _, _ = right_codes(vbe, dvbe, line)
-        return np.array([error_curve(part, int(code), line=line, temperatures_c=temperatures,
-                                     residue=True)[1] for part, code in zip(parts, codes)])
+        _, codes, _, exact = right_codes(vbe, dvbe, readout)
+        digital = [digital_offset(exact[part, code] / CYCLES, readout)
+                   for part, code in enumerate(codes)]
+        return np.array([error_curve(part, int(code), readout=readout, temperatures_c=temperatures,
+                                     residue=True, offset_c=offset)[1]
+                         for part, code, offset in zip(parts, codes, digital)])
 
     exact = trimmed(0.0)
     mean, largest, smallest = [], [], []

@@ -55,12 +55,15 @@ def test_no_cycles_fails():
         run_bitstream(BlockFigures(vbe=0.65, dvbe=0.04), 0)
 
 
-def test_readout_line_known_answers():
-    from mastif_model import temperature
-    from mastif_model.fixed_line import OFFSET_C, SLOPE_C
-    assert temperature(0.5, 640.0, -290.0) == pytest.approx(30.0)
-    assert temperature(0.25, 640.0, -290.0) == pytest.approx(-130.0)
-    assert temperature(0.5) == pytest.approx(SLOPE_C / 2 + OFFSET_C)
+def test_readout_known_answers():
+    from mastif_model import Readout, temperature
+    from mastif_model.fixed_readout import MU0
+    line = Readout(0.5, (640.0,))
+    assert temperature(0.5, line) == pytest.approx(30.0)
+    assert temperature(0.25, line) == pytest.approx(-130.0)
+    assert temperature(0.25, line, -0.07) == pytest.approx(-130.07)
+    assert temperature(0.6, Readout(0.5, (600.0, 100.0, -1000.0))) == pytest.approx(90.0)
+    assert temperature(MU0) == pytest.approx(30.0, abs=1e-12)
     # mu near 0.40 reads cold and near 0.62 hot
     assert -45.0 < temperature(0.40) < -35.0 and 95.0 < temperature(0.62) < 105.0
     with pytest.raises(ValueError):

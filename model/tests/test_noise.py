@@ -1,12 +1,12 @@
 import numpy as np
 import pytest
 
-from mastif_model.accuracy import FIXED_LINE
+from mastif_model.accuracy import FIXED_READOUT
 from mastif_model.noise import cycle_noise, mean_cycle_noise, resolution
 from readout_line import equations_front_end
 
 NOMINAL, _, _ = equations_front_end()
-LSB_C = FIXED_LINE.slope_c / 4096
+LSB_C = FIXED_READOUT.slope_c / 4096
 
 
 def test_sources_reach_the_output_with_their_own_transfer():
@@ -47,15 +47,21 @@ def test_mean_cycle_noise_weights_by_mu():
 
 
 def test_quantization_alone_is_an_lsb_over_root_twelve():
+    # the cubic's slope, and so the LSB, is 1.6 % less at -40 C than at 30 C
     result = resolution(NOMINAL, 0.0)
-    assert result["rms_c"] == pytest.approx(np.full(3, LSB_C / np.sqrt(12)), rel=0.01)
+    vbe, dvbe = NOMINAL.at(np.array([-40.0, 30.0, 100.0]))
+    rise = 16 * dvbe.mean(axis=1) / (vbe.mean(axis=1) + 16 * dvbe.mean(axis=1)) - FIXED_READOUT.mu0
+    slope = sum(power * value * rise ** (power - 1)
+                for power, value in enumerate(FIXED_READOUT.coefficients, 1))
+    assert slope[0] < 0.99 * FIXED_READOUT.slope_c
+    assert result["rms_c"] == pytest.approx(slope / 4096 / np.sqrt(12), rel=0.005)
 
 
 def test_noise_adds_to_the_quantization():
     # the count carries the sum of 4096 noise samples, sigma / (sqrt(N) (4 dVBE + VBE/4)) in mu
     vbe, dvbe = NOMINAL.at(30.0)
     step = 4 * dvbe.mean() + vbe.mean() / 4
-    expected = np.hypot(LSB_C / np.sqrt(12), FIXED_LINE.slope_c * 5e-3 / (64 * step))
+    expected = np.hypot(LSB_C / np.sqrt(12), FIXED_READOUT.slope_c * 5e-3 / (64 * step))
     result = resolution(NOMINAL, 5e-3, temperatures_c=[30.0], repeats=400)
     assert result["rms_c"][0] == pytest.approx(expected, rel=0.1)
 

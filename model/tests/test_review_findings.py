@@ -1,14 +1,15 @@
 import numpy as np
 import pytest
 
-from mastif_model.accuracy import FIXED_LINE, accuracy, choose_line, nearest_code, reading
+from mastif_model.accuracy import (FIXED_READOUT, accuracy, choose_readout, digital_offset, nearest_code,
+                                   reading)
 from mastif_model.batch import corrected_mu, run_conversions
 from mastif_model.figures import FrontEndFigures, front_end_from_equations, thermal_voltage
 from readout_line import TEMPERATURES_C, TRIM_SCALES, equations_front_end
 
 NOMINAL, VBE_30, EXPONENT = equations_front_end()
-# the equations' nominal part's own line, trimmed to read 30 C at 30 C
-LINE = choose_line(NOMINAL)._replace(trim_reading_c=30.0)
+# the equations' nominal part's own cubic
+READOUT = choose_readout(NOMINAL)
 THERMAL = thermal_voltage(30.0)
 SAMPLES = 30
 # around each fraction, wider than the band in which a locked pointer holds the bitstream
@@ -39,7 +40,7 @@ def mismatch_runs(fraction):
 
 def peaks_of_samples(counts, outputs, vbe, dvbe, ideal):
     """Peak |reading error| of each sample over the sweep (C), quantization left out."""
-    errors = FIXED_LINE.slope_c * (corrected_mu(counts, outputs, vbe, dvbe) - ideal)
+    errors = FIXED_READOUT.slope_c * (corrected_mu(counts, outputs, vbe, dvbe) - ideal)
     return np.max(np.abs(errors.reshape(SAMPLES, SWEEP.size)), axis=1)
 
 
@@ -86,8 +87,9 @@ def charge_balance_errors(front_end, temperatures):
         vbe, dvbe = vbe.mean(axis=1), dvbe.mean(axis=1)
         return 16 * dvbe / (vbe + 16 * dvbe)
 
-    code = nearest_code(reading(mu(np.full(16, 30.0), np.arange(16)), LINE))
-    return reading(mu(temperatures, code), LINE) - temperatures
+    code = nearest_code(reading(mu(np.full(16, 30.0), np.arange(16)), READOUT))
+    offset = digital_offset(mu(30.0, code)[0], READOUT)
+    return reading(mu(temperatures, code), READOUT, offset) - temperatures
 
 
 def test_finding_2_role_swap_cancels_pnp_mismatch_that_is_not_ptat():
@@ -96,9 +98,9 @@ def test_finding_2_role_swap_cancels_pnp_mismatch_that_is_not_ptat():
     mismatched = front_end_from_equations(TEMPERATURES_C, VBE_30, EXPONENT, TRIM_SCALES,
                                           saturation_mismatch=0.005)
     single_role = without_swap(mismatched)
-    nominal = accuracy(NOMINAL, line=LINE, temperatures_c=temperatures, residue=True)
-    swapped = accuracy(mismatched, line=LINE, temperatures_c=temperatures, residue=True)
-    single = accuracy(single_role, line=LINE, temperatures_c=temperatures, residue=True)
+    nominal = accuracy(NOMINAL, readout=READOUT, temperatures_c=temperatures, residue=True)
+    swapped = accuracy(mismatched, readout=READOUT, temperatures_c=temperatures, residue=True)
+    single = accuracy(single_role, readout=READOUT, temperatures_c=temperatures, residue=True)
     assert swapped["code"] == nominal["code"] == 8
     assert single["code"] == 10
 
@@ -111,15 +113,18 @@ def test_finding_2_role_swap_cancels_pnp_mismatch_that_is_not_ptat():
     moved = swapped["errors_c"] - nominal["errors_c"]
     assert np.max(np.abs(moved)) < 0.01
     moved = single["errors_c"] - nominal["errors_c"]
-    assert moved[0] == pytest.approx(-0.43, abs=0.03)
-    assert moved[-1] == pytest.approx(0.35, abs=0.03)
+    # the digital offset holds 30 C, so the mismatch shows as a slope
+    assert single["offset_c"] == -0.07
+    assert moved[14] == pytest.approx(0.0, abs=0.005)
+    assert moved[0] == pytest.approx(-0.49, abs=0.03)
+    assert moved[-1] == pytest.approx(0.28, abs=0.03)
 
 
 def test_finding_7_one_conversion_carries_half_an_lsb():
     temperatures = np.arange(20.0, 40.0, 0.002)
     vbe, dvbe = NOMINAL.at(temperatures)
     counts, outputs = run_conversions(vbe, dvbe)
-    quantization = FIXED_LINE.slope_c * (counts / 4096 - corrected_mu(counts, outputs, vbe, dvbe))
-    lsb = FIXED_LINE.slope_c / 4096
+    quantization = FIXED_READOUT.slope_c * (counts / 4096 - corrected_mu(counts, outputs, vbe, dvbe))
+    lsb = FIXED_READOUT.slope_c / 4096
     assert lsb == pytest.approx(0.157, abs=1e-3)
     assert 0.45 * lsb < np.max(np.abs(quantization)) < 0.6 * lsb

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mastif_model.accuracy import Line
+from mastif_model.accuracy import Readout
 from mastif_model.figures import FrontEndFigures, thermal_voltage
 from mastif_model.sensitivity import figure_tolerances, reading_shift, trimmed_shift
 from readout_line import TEMPERATURES_C as TEMPERATURES
@@ -9,7 +9,7 @@ from readout_line import TRIM_SCALES as SCALES
 from readout_line import equations_front_end
 
 NOMINAL, _, _ = equations_front_end()
-LINE = Line(640.0, -290.0, 30.0)
+LINE = Readout(0.5, (640.0,))
 
 
 def half_density_front_end():
@@ -24,11 +24,11 @@ def test_gain_of_dvbe_after_vbe_at_half_density():
     # at mu = 1/2 the bits alternate, so every dVBE cycle follows a VBE cycle and
     # dT = A mu (1 - mu) dg = 160 C per unit of gain
     front_end = half_density_front_end()
-    shift = reading_shift(front_end, {"gain_dvbe_after_vbe": 1e-3}, [30.0], line=LINE)
+    shift = reading_shift(front_end, {"gain_dvbe_after_vbe": 1e-3}, [30.0], readout=LINE)
     assert shift[0] == pytest.approx(0.160, rel=0.02)
-    shift = reading_shift(front_end, {"gain_vbe_after_dvbe": 1e-3}, [30.0], line=LINE)
+    shift = reading_shift(front_end, {"gain_vbe_after_dvbe": 1e-3}, [30.0], readout=LINE)
     assert shift[0] == pytest.approx(-0.160, rel=0.02)
-    shift = reading_shift(front_end, {"gain_dvbe_after_dvbe": 1e-3}, [30.0], line=LINE)
+    shift = reading_shift(front_end, {"gain_dvbe_after_dvbe": 1e-3}, [30.0], readout=LINE)
     assert abs(shift[0]) < 0.002
 
 

@@ -12,7 +12,7 @@ sys.path.insert(0, str(BENCHES))
 
 from frontend_op import frontend_deck  # noqa: E402
 from integrator import integrator_deck  # noqa: E402
-from mastif_model.fixed_line import OFFSET_C, SLOPE_C  # noqa: E402
+from mastif_model.fixed_readout import COEFFICIENTS_C, MU0  # noqa: E402
 from mastif_model.loop import LoopFigures  # noqa: E402
 from supply import reading_c, slope_c_per_v  # noqa: E402
 
@@ -25,7 +25,8 @@ def test_reading_follows_charge_balance():
     # ideal integrator: 4 dVBE up, VBE / 4 down, so mu = 16 dVBE / (16 dVBE + VBE)
     vbe, dvbe = 0.6654, 0.04219
     mu = 16 * dvbe / (16 * dvbe + vbe)
-    assert reading_c(figures(vbe, dvbe)) == pytest.approx(SLOPE_C * mu + OFFSET_C, abs=0.01)
+    expected = 30.0 + sum(value * (mu - MU0) ** power for power, value in enumerate(COEFFICIENTS_C, 1))
+    assert reading_c(figures(vbe, dvbe)) == pytest.approx(expected, abs=0.01)
 
 
 def test_lower_vbe_reads_hotter():
