@@ -1,5 +1,5 @@
-"""Reads the parts that make accuracy stored and runs their trim and read-out again in the model
-with some of their figures replaced.
+"""Reads the parts that make accuracy stored and runs their trim and read-out again in the model,
+with the present read-out and, with --shape-from-mean, some of their figures replaced.
 
 --shape-from-mean: each part keeps its own integrator figures at 30 C only, and takes its figures
 at the other temperatures from the corner's mean temperature shape (the mean over the parts of
@@ -83,7 +83,7 @@ def mean_3sigma(values):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("runs", nargs="+", help="make accuracy run folders, one a corner")
-    parser.add_argument("--shape-from-mean", action="store_true", required=True)
+    parser.add_argument("--shape-from-mean", action="store_true")
     parser.add_argument("-j", type=int, default=1)
     args = parser.parse_args()
     for run in args.runs:
@@ -91,6 +91,14 @@ def main():
         if not paths:
             raise ValueError(f"{run}: no part files")
         parts = [load_part(path) for path in paths]
+        if not args.shape_from_mean:
+            with Pool(args.j) as pool:
+                own = np.array(pool.map(error_c, parts))
+            for path, value in zip(paths, own):
+                print(f"{os.path.basename(os.path.dirname(path))} error_c {value:.4f}")
+            print(f"{run}: {len(parts)} parts, mean {own.mean():.3f} C, sigma {own.std(ddof=1):.3f} C, "
+                  f"mean + 3 sigma {mean_3sigma(own):.3f} C, largest {own.max():.3f} C")
+            continue
         own_tables = [table for _, table, _ in parts]
         shaped = shape_from_mean(own_tables)
         jobs = [(f, t, w) for f, t, w in parts] + [(f, t, w) for (f, _, w), t in zip(parts, shaped)]

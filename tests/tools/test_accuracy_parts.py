@@ -4,7 +4,7 @@ import json
 import numpy as np
 import pytest
 
-from accuracy_parts import load_part, shape_from_mean
+from accuracy_parts import load_part, mean_3sigma, shape_from_mean
 
 TEMPERATURES = [-40, 30, 100]
 
@@ -68,3 +68,9 @@ def test_load_part_reads_a_whole_part(tmp_path):
     assert front_end.vbe.shape == (16, 5, 12)
     assert integrator["gain_vbe_after_vbe"] == [1.0, 1.0, 1.0]
     assert weights.shape == (16,)
+
+
+def test_mean_3sigma_takes_the_sample_deviation():
+    assert mean_3sigma([1.0, 2.0, 3.0]) == pytest.approx(5.0)
+    assert mean_3sigma([3.0, 1.0, 2.0]) == pytest.approx(5.0)
+    assert mean_3sigma([0.5, 0.5]) == pytest.approx(0.5)
