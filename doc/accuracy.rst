@@ -32,16 +32,17 @@ How one sample is run
    100 C.
 3. The sixteen sampling capacitor pairs are read from the same deck, so each VBE cycle takes the
    weight of the capacitor that sampled it.
-4. The model trims the part at 30 C over the sixteen codes with the fixed line, then converts
-   once at every 0.05 C from -40 to 100 C (4096 cycles each, quantization included) and prints
-   the peak |error| as error_c.
+4. The model trims the part at 30 C over the sixteen codes with the fixed read-out and sets its
+   digital offset, then converts once at every 0.05 C from -40 to 100 C (4096 cycles each,
+   quantization included) and prints the peak |error| as error_c.
 
 A run took 231 s of CPU on average at fast_hot, with its 30 samples run eight at a time on an
 otherwise quiet machine, so the 90 runs of the three corners take about four times the CPU that CI
 has left, and the run cannot be cut to fit it (doc/failures.rst, "Accuracy run over CI's budget",
 three attempts): each part needs its own integrator at all three temperatures, since a part's
 30 C figures carried to -40 and 100 C by the corner's mean shape move single parts by up to
-0.17 C (`python3 tools/accuracy_parts.py --shape-from-mean` on the runs below).
+0.17 C (`python3 tools/accuracy_parts.py --shape-from-mean` on the runs below, with the straight
+line).
 `make accuracy` runs them outside CI, and the inaccuracy row stays in signoff/pending with the
 figures below.
 
@@ -88,10 +89,41 @@ whose fit still took in the cycle after the reset cycle, typical and slow_cold i
 and 0.12 C and fast_hot stayed. A slow_cold part now trims to code 2, two codes from the end of
 the range.
 
+These runs read every part with the straight line of that time, T = 643.1794 mu - 296.8965, and
+trimmed the code alone to a reading of 30.19 C. The bench has not been rerun with the cubic and
+the two-part trim of the datasheet's Read-out. Its stored parts have been run again in the model
+alone, each with its own front end, integrator and capacitor weights from its part.json
+(``python3 tools/accuracy_parts.py build/sweeps/accuracy/accuracy.CORNER -j 4`` at eec7abc):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean + 3 sigma
+     - Mean, sigma
+     - Largest sample
+   * - typical
+     - 0.500 C
+     - 0.221 C, 0.093 C
+     - 0.461 C
+   * - slow_cold
+     - 0.559 C
+     - 0.259 C, 0.100 C
+     - 0.469 C
+   * - fast_hot
+     - 0.699 C
+     - 0.319 C, 0.127 C
+     - 0.601 C
+
+The cubic takes 0.22 C off at typical and 0.04 and 0.13 C at slow_cold and fast_hot. Typical
+(0.5004 C) still sits just above the stretch row's 0.5 C. In these figures the digital offset comes from the
+residue-corrected mu at the code kept, not from a mean of counts.
+
 .. image:: accuracy_error.png
 
-The curves are the front end's curvature, which the fixed line centres, and a tilt that the
-trim at 30 C leaves, from the PNPs, the unit sources and the capacitor pairs of each sample.
+The curves, with the straight line, are the front end's curvature, which that line centres, and a
+tilt that the trim at 30 C leaves, from the PNPs, the unit sources and the capacitor pairs of each
+sample.
 
 Before the one-node CMFB (runs at 2378d9c, 47b8ddf and 72ecd9e, 351 CPU-minutes) the same run gave
 1.257 C at typical, 1.108 C at slow_cold and 1.305 C at fast_hot (mean + 3 sigma), with eps at

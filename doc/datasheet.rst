@@ -51,13 +51,45 @@ comparator decides on the integrator output at the start of the next cycle, and 
 takes that decision as the next bs. The first integrating cycle after a reset always integrates
 dVBE.
 
-The temperature is read from the count as
+Read-out
+--------
 
-   T = A mu + B,   mu = count / 4096
+The temperature is read from the count with one cubic for every part and a digital offset d of
+the part's own, which the trim sets (Trim procedure):
 
-with A = 643.18 C and B = -296.90 C for every part. The line is chosen once from the nominal part
-at the typical corner (make readout-line, from the accuracy bench's front end and integrator,
-schematic with the extracted core) and holds no curvature correction. One count is 0.157 C.
+   T = 30 + a1 x + a2 x^2 + a3 x^3 + d,   x = count / 4096 - mu0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constant
+     - Value
+   * - mu0
+     - 0.508250900
+   * - a1
+     - 644.024857 C
+   * - a2
+     - 35.3049453 C
+   * - a3
+     - -67.1987051 C
+
+The chip's own logic or firmware computes T from count, since the macro puts out only the count.
+mu0 is the residue-corrected mu of the nominal part at the typical corner, at 30 C and code 8, so
+that part reads exactly 30.00 C there. The coefficients give the least peak error of the same part
+over -40 to 100 C, and with the square and cube of x they take out most of the curvature of VBE,
+which a straight line leaves as a bow of about 0.5 C at both ends. Near 30 C one count
+is 0.157 C. For example, a count of 2082 reads 30.03 C before the offset.
+
+The constants come from the nominal part of the accuracy bench at ee3d3be (signoff sim
+sweeps/accuracy.toml accuracy --corner typical --samples 0, schematic with the extracted core),
+put through tools/readout_line.py at 52b2245, which is the second step of make readout. They will
+be generated again whenever the front end changes. On that part, trimmed as below, the model reads
+within +-0.030 C from -40 to 100 C (residue-corrected). A quadratic would leave +-0.047 C and a
+straight line -0.39 to +0.01 C, from the same run.
+
+Every other figure of this datasheet that was measured before 52b2245 was read with the earlier
+straight line, T = 643.1794 mu - 296.8965 with a trim aim of 30.19 C, and has not been rerun with
+the cubic. This includes the results table, the supply sensitivity and the trim costs below.
 
 The reading falls as the supply rises: by 0.56 C per volt at the typical corner, 0.47 at
 slow_cold and 0.74 at fast_hot from the front end alone (supply bench, the row
@@ -211,19 +243,24 @@ high). Note that en low resets the controller, while a stopped clock does not.
 Trim procedure
 --------------
 
-The trim is one point, at 30 C. It scales the current of the PNPs, which moves VBE by about
-0.84 mV a code and leaves dVBE alone. A code moves the count by 1.2 on average (0.19 C), but the
-steps are not equal: the nominal part at typical steps by 1.72 counts from code 7 to code 8 (the
-top bit) and by about 1.1 elsewhere. The curvature of VBE bows the reading of a part trimmed to
-read exactly 30 C down by about 0.5 C at both -40 and 100 C, so the trim aims 0.19 C high, which
-centres that bow on zero.
+The trim is one point, at 30 C, and has two parts. trim[3:0] scales the current of the PNPs,
+which moves VBE by about 0.84 mV a code and leaves dVBE alone. A code moves the count by 1.2 on
+average (0.19 C), but the steps are not equal: the nominal part at typical steps by 1.72 counts
+from code 7 to code 8 (the top bit) and by about 1.1 elsewhere. The code kept is the one whose
+reading comes nearest 30.00 C, and the digital offset d then takes out what is left, in steps of
+0.01 C. The cubic leaves no bow to centre, so the aim is 30.00 C itself.
 
-The tester works in counts. The count that reads the trim reading of 30.190 C is
+The tester works in counts. The target count, whose reading is 30.00 C, is
 
-   (30.190 + 296.8965) x 4096 / 643.1794 = 2083.01
+   mu0 x 4096 = 2081.80
 
-and the trim keeps the code whose mean count comes nearest it. The part must be held as follows
-while it is trimmed.
+and the trim keeps the code whose mean count comes nearest it. From the mean count m of the
+conversions at that code the offset is
+
+   d = 30.00 - (30 + a1 x + a2 x^2 + a3 x^3),   x = m / 4096 - mu0
+
+rounded to 0.01 C. For example, a mean count of 2082.25 reads 30.07 C, so d = -0.07 C. The part
+must be held as follows while it is trimmed.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +271,8 @@ while it is trimmed.
    * - Die temperature
      - 30.0 C +-0.1 C, measured at the die with the rest of the chip idle
      - every 0.1 C that the die is warm at trim makes the part read about 0.1 C low after trim
-       (mean of parts 0.089 to 0.123 C), and the other way round
+       (mean of parts 0.089 to 0.123 C with the straight line and the code alone, not rerun), and
+       the other way round
    * - Supply
      - the supply that the part will run from, or 1.80 V +-0.02 V when that is not known
      - the reading moves by 0.13 to 0.40 C/V with the integrator included, 0.74 C/V at most from
@@ -250,10 +288,13 @@ The steps are:
    ready after the wake-up).
 2. For each code from 0 to 15, change trim[3:0] just after a ready pulse, discard the count of the
    next ready, and add up the counts of the 16 conversions after it.
-3. Keep the code whose sum of 16 counts is nearest 16 x 2083.01 = 33328.1. Of two codes equally
+3. Keep the code whose sum of 16 counts is nearest 16 x 2081.80 = 33308.7. Of two codes equally
    near, keep the lower one. Tie trim[3:0] to the code kept.
+4. Divide the sum of the code kept by 16 to get m, work out d from it as above, and store d with
+   the chip's read-out.
 
-At 1 MHz the search takes 16 x 17 conversions of 4.097 ms, 1.11 s.
+At 1 MHz the search takes 16 x 17 conversions of 4.097 ms, 1.11 s. The offset needs no further
+conversions.
 
 The count of the conversion in which the code changed must be discarded. The controller never
 sees trim[3:0], so that conversion goes on with its integrator, pointer and count and integrates
@@ -277,12 +318,21 @@ compared with the target's fraction, so a tie can only come from a tester that r
 and the rule above then keeps the lower code, as the model does. These figures come from the trim
 bench (``make trim``, ``signoff sim -j 1 sweeps/trim.toml trim --corner CORNER`` at each corner,
 at 17b34d5), the model fed with the front end of the schematic with the extracted core and an
-ideal integrator, and the bench is described in Production trim in the model.
+ideal integrator, and the bench is described in Production trim in the model. They were taken
+with the straight line, its target count of 2083.01 and the code alone, and have not been rerun
+for the two-part trim, in which the offset takes out what a wrong code costs at 30 C.
 
-For example, the nominal part at the typical corner reads 30.36, 30.20 and 30.05 C at codes 6, 7
-and 8 (model with the accuracy bench's figures of that part, from make readout-line at 74e6d62),
-so code 7 is kept. It then reads between -0.31 and +0.36 C off from -40 to 100 C, quantization of
-single conversions included.
+The model takes d from the residue-corrected mu at the code kept, which stands for the mean of the
+16 conversions. Note that the mean of 16 counts still carries part of the quantization, because
+a noiseless part gives the same count every time and the noise of a fraction of a count only
+partly averages it out. The model does not hold that error yet.
+
+For example, the nominal part at the typical corner reads 30.50, 30.35 and 30.03 C at codes 6, 7
+and 8 in one conversion each, so code 8 is kept. Its residue-corrected mu there is mu0 itself, so
+the model sets d = 0.00 C and the part then reads between -0.12 and +0.12 C off from -40 to
+100 C, quantization of single conversions included (model with the accuracy bench's figures of
+that part at ee3d3be, printed by tools/readout_line.py at 52b2245). A tester whose 16 counts all
+read 2082 would set d = -0.03 C instead, which is the quantization noted above.
 
 The DEM-averaged current ratio is set before trim and does not depend on the code.
 
@@ -361,8 +411,9 @@ rtl/mastif_ctrl.sv, and primitives.v and sky130_fd_sc_hd.v from the kit's sky130
 library. ``make behavioural`` runs one conversion from standby at each of -40, 30 and 100 C and
 codes 0, 8 and 15 and compares the first count with the Python model fed with the same figures,
 within one count. At 64bc83b all nine counts were equal (1633, 2082 and 2525 at code 8, which
-read -40.44, 30.05 and 99.60 C on the fixed line). The first ready came 4106.6 us after en rose
-in the middle of a clock cycle, and count, ready and bs moved at the delays of the table.
+read -40.44, 30.05 and 99.60 C on the straight line then in use). The first ready came 4106.6 us
+after en rose in the middle of a clock cycle, and count, ready and bs moved at the delays of the
+table.
 
 Results
 -------

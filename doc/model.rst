@@ -18,7 +18,7 @@ output stays bounded, so the N0 dVBE cycles and the N1 VBE cycles balance::
    mu = N1 / N = 16 dVBE / (VBE + 16 dVBE)
 
 The count output is N1. mu is about 0.40 at -40 C and 0.62 at 100 C, and the temperature is
-read as T = A mu + B with one line for every part.
+read with one cubic in mu for every part and a digital offset of each part's own.
 
 The loop with DEM
 -----------------
@@ -74,23 +74,33 @@ as 1 + 5 ln(T/303 K) times its value at 30 C and is not PTAT.
 Trim and read-out
 -----------------
 
-Every part is read with the same line. A part is trimmed once at 30 C by converting at each of
-the sixteen codes and keeping the code whose reading is nearest the line's trim reading. Its error
-is then read on a 0.05 C grid from -40 to 100 C, which lands on the simple fractions of mu where
-the bitstream is periodic, and the peak of the error is what the inaccuracy row takes.
+Every part is read with the same cubic around mu0::
 
-The line is chosen once by ``choose_line`` from the nominal part at code 8. The offset makes that
-part read exactly 30 C at 30 C, and the slope gives the least peak error. Note that a trim to
-exactly 30 C would hold the error at 30 C to zero, and 30 C is the middle of the range, so a
-change of slope only adds an error that is odd about 30 C. The curvature of VBE is mostly even
-about 30 C, so that error stays one-sided. For the nominal part from the kit's PNP law it is 0 C at
-30 C and -0.50 C at both ends (test_nominal_part_bows_one_way_with_equal_ends). The trim therefore
-aims at a reading above 30 C by half of that bow (the trim reading, 30 C less the middle of the
-nominal error curve), which centres the error on zero to within a trim step.
+   T = 30 + a1 x + a2 x^2 + a3 x^3 + d,   x = mu - mu0
 
-``tools/readout_line.py`` writes slope, offset and trim reading to ``fixed_line.py``. The committed
-line comes from the part.json that the accuracy bench writes for the typical corner without
-mismatch (``make readout-line``).
+A part is trimmed once at 30 C, in two parts. It converts once at each of the sixteen codes and
+keeps the code whose reading is nearest 30.00 C, and the digital offset d = 30.00 - P(mu) at that
+code, rounded to 0.01 C, takes out the rest. ``accuracy`` takes mu for d from the residue-corrected
+mu at the kept code, which stands for the mean of the tester's conversions, and returns d with the
+code. Its error is then read on a 0.05 C grid from -40 to 100 C, which lands on the simple fractions
+of mu where the bitstream is periodic, and the peak of the error is what the inaccuracy row takes.
+
+The cubic is chosen once by ``choose_readout`` from the nominal part at code 8. mu0 is that part's
+residue-corrected mu at 30 C, so it reads exactly 30 C there, and a1 to a3 give the least peak
+error over the grid. That is a minimax fit, which ``fit_readout`` solves exactly as a linear
+programme in the coefficients and the peak. x is scaled to at most 1 inside it, so that the
+powers of x, down to 1e-3 for the cube, enter the programme at similar sizes. The order is a parameter
+from 1 to 5. With order 1 the same code gives the straight line that was used before, which can
+only tilt about 30 C and so leaves the mostly even bow of VBE one-sided. For the nominal part
+from the kit's PNP law that line leaves 0 C at 30 C and -0.50 C at both ends
+(test_nominal_part_bows_one_way_with_equal_ends), the quadratic about +-0.024 C and the cubic
+less than 0.002 C. For the accuracy bench's nominal part at ee3d3be the figures are -0.39 to
++0.01 C, +-0.047 C and +-0.030 C (tools/readout_line.py at 52b2245, residue-corrected).
+
+``tools/readout_line.py`` writes mu0 and the coefficients to ``fixed_readout.py``. The committed
+cubic comes from the part.json that the accuracy bench writes for the typical corner without
+mismatch (``make readout``). The tool needs only ``--part`` and prints the nominal part's readings
+at every code, its code and offset, and the peak errors of the lower orders.
 
 Noise and resolution
 --------------------
@@ -100,10 +110,11 @@ conversion carries the sum of N samples. For a per-cycle rms of sigma the readin
 
    sigma_T = A sigma / (sqrt(N) (4 dVBE + VBE / 4))
 
-and quantization adds one LSB (A/N, 0.156 C) spread evenly, which is LSB/sqrt(12) rms.
-``resolution`` runs 200 seeded conversions at each temperature, spread over one LSB so that the
-quantization is sampled too, and reports the worst rms about the mean. With no noise it gives
-0.045 C, which is LSB/sqrt(12).
+and quantization adds one LSB (A/N, 0.157 C near 30 C) spread evenly, which is LSB/sqrt(12) rms.
+Here A is the slope of the read-out at the part's mu, which for the cubic is 1.6 % less at -40 C
+than at 30 C. ``resolution`` runs 200 seeded conversions at each temperature, spread over one LSB
+at that slope so that the quantization is sampled too, and reports the worst rms about the mean.
+With no noise it gives 0.045 C, which is LSB/sqrt(12).
 
 ``cycle_noise`` turns the figures of a .noise run into the output noise of a dVBE cycle and a VBE
 cycle. The sampled noise of dVBE reaches the output times 4 and that of VBE times 1/4. The OTA's
@@ -116,7 +127,7 @@ Findings of the plan review
 
 Three findings of doc/design_review.rst are held by tests in
 ``model/tests/test_review_findings.py``. The figures below come from the model with the inputs
-of those tests.
+of those tests, at 52b2245 with the cubic and the two-part trim.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +146,8 @@ of those tests.
    * - 2
      - Is of Qa 0.5 % above Qb at 30 C, trimmed at 30 C
      - The twelve states move the error by less than 0.01 C
-     - Six states of one role move it by -0.43 C at -40 C and +0.35 C at 100 C
+     - Six states of one role move it by -0.49 C at -40 C and +0.28 C at 100 C, after a trim to
+       code 10 and an offset of -0.07 C
    * - 7
      - Nominal part, one conversion, 20 to 40 C in steps of 0.002 C
      - Peak quantization error 0.082 C, about half an LSB

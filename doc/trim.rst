@@ -1,9 +1,10 @@
 Production trim in the model
 ============================
 
-A part is trimmed once, at 30 C, by choosing the code of trim[3:0] whose count comes nearest the
-count that reads the trim reading of the fixed line (30.191 C, a count of 2082.91). The tester
-can only read counts, so its choice carries the noise and the quantization of a conversion. The
+A part is trimmed once, at 30 C, by choosing the code of trim[3:0] whose mean count comes nearest
+the target count, whose reading is 30.00 C (mu0 x 4096 = 2081.80 for the cubic of the datasheet's
+Read-out), and then a digital offset from the mean count at that code. The tester can only read
+counts, so its choice carries the noise and the quantization of a conversion. The
 trim bench (benches/trim.py) works out in the model how often that choice is the right one, what
 a wrong one costs, what a code change in the middle of a conversion does, and what an error of
 the die temperature during trim costs. The datasheet's trim procedure takes its numbers from here.
@@ -38,6 +39,11 @@ Results
 ``make trim`` (``signoff sim -j 1 sweeps/trim.toml trim --corner CORNER`` at each corner) at
 17b34d5, model fed by the schematic with the extracted core. Each corner takes about 5.3
 CPU-minutes, almost all of it in the model.
+
+These runs predate the cubic. They aimed at the straight line's trim reading of 30.191 C, a
+target count of 2082.91, and chose the code alone, so the figures below have not been rerun with
+the target of 2081.80 and the digital offset. With the offset a wrong code no longer shows at
+30 C itself, since the offset takes it back out there.
 
 .. list-table::
    :header-rows: 1
@@ -150,9 +156,14 @@ leaves the bias one conversion (4.1 ms) to settle.
 The die's temperature during trim
 ---------------------------------
 
-A part trimmed with its die at 30 C + e aims its reading at 30.19 C at that temperature, so it
+A part trimmed with its die at 30 C + e sets its reading to 30.00 C at that temperature, so it
 then reads about e low everywhere. The bench trims 40 parts without noise at 30 C + e and reads
 them from -40 to 100 C, residue-corrected. The mean change is within 0.03 C of -e for every e
 from -0.5 to 0.5 C at every corner (table above), so every 0.1 C of error at trim becomes about
 0.1 C of offset after trim. A single part changes by nothing or by one code, depending on where
 its target falls, and that code moves its error by up to 0.42 C at some temperature of the range.
+
+Those figures come from the 17b34d5 runs, with the straight line and the code alone. The model's
+trim now sets the digital offset at 30 C + e as well, which takes up e whichever code is kept, and
+test_warm_die_at_trim_reads_low_after holds the mean change within 0.02 C of -e for e = +-0.5 C on
+the nominal part from the kit's PNP law. The bench has not been rerun with it.

@@ -5,8 +5,8 @@ temperature reading of an optical-link transceiver. A PTAT bias drives six unit 
 into a pair of substrate PNPs, and a fully differential switched-capacitor integrator balances
 sixteen units of dVBE = (kT/q) ln 5 against one unit of VBE in a first-order incremental
 sigma-delta loop. The density of ones over 4096 cycles of the 1 MHz clock is
-mu = 16 dVBE / (VBE + 16 dVBE), near 0.5 at room temperature, and the temperature is read as
-T = A mu + B. Dynamic element matching rotates the unit sources, the PNP roles and the VBE
+mu = 16 dVBE / (VBE + 16 dVBE), near 0.5 at room temperature, and the temperature is read from
+it with one cubic for every part and a digital offset that the trim at 30 C sets. Dynamic element matching rotates the unit sources, the PNP roles and the VBE
 capacitor, so their mismatch averages out of the ratios.
 
 ```
@@ -68,6 +68,11 @@ met, and figures not yet measured, stand in signoff/pending.
 
 <!-- end of results -->
 
+The rows read in C (frontend_inaccuracy, inaccuracy, resolution and supply_sensitivity) were read
+with the straight line that came before the cubic read-out of the datasheet (Read-out), and have
+not been rerun with the cubic. doc/accuracy.rst gives the stored accuracy parts run again in the
+model with the cubic and the two-part trim (0.500 C at typical).
+
 The figures below are not rows of the specification and are kept by hand.
 
 | Figure | Typical | Slow, cold | Fast, hot | Run |
@@ -85,8 +90,8 @@ runs of the whole circuit, the comparator and the integrator are in doc/crossing
 misses.
 
 The typical conversion reads mu = 0.50363 (64 ones in 128 cycles, residue-corrected) against
-0.50358 from the model (`.ci/run` at f4b6edd). The fixed read-out line
-(model/mastif_model/fixed_line.py) turns it into 27.0 C at 27 C, at code 8 before trim. The model's bits equal
+0.50358 from the model (`.ci/run` at f4b6edd). The fixed read-out cubic
+(model/mastif_model/fixed_readout.py) turns it into 27.0 C at 27 C, at code 8 before trim. The model's bits equal
 the circuit's in all 128 cycles at each corner, and the DEM pointer follows its rule in every
 cycle (dem_violations = 0).
 
@@ -114,7 +119,7 @@ Longer runs stay out of CI, and each writes its results and failures under build
 | `make refine` | power and wakeup at typical with a ten times smaller step bound, about 85 CPU-minutes | doc/failures.rst |
 | `make supply-integrator` | the supply bench with the integrator fitted at 1.7 and 1.9 V as well, at the three corners | doc/failures.rst |
 | `make current` | the power and standby benches at the three corners, 17 to 18 and 3 to 4 CPU-minutes a corner | doc/datasheet.rst |
-| `make readout-line` | the nominal part at typical, then the fixed read-out line from it | model/mastif_model/fixed_line.py |
+| `make readout` | the nominal part at typical, then the fixed read-out cubic from it | model/mastif_model/fixed_readout.py, doc/datasheet.rst |
 | `make behavioural-table` | the nominal part at typical, then the behavioural model's figures from it | model/verilog/mastif_figures.svh |
 | `make flow` | the controller through the stock OpenROAD flow (CI runs it as the flow bench) | doc/flow.rst |
 | `make clock` | the phases and the integrator's figures at other clocks than 1 MHz and through a stopped clock, 16-cycle runs, about 2.7 CPU-hours | doc/clock.rst |
