@@ -364,3 +364,83 @@ macro, gave most of the rows below.
        parts). Both results tables are written by tools/datasheet_table.py from the same runs.
      - Reset bench (in CI); tests of the pin, clock, trim and table tools; make behavioural
        (Icarus against the Python model, in make test).
+
+Review of the bias and trim change
+----------------------------------
+
+The cascode on the beta multiplier's NMOS pair and the trim of binary-weighted conductances were
+reviewed on a netlist of the change before the schematic moved. The reviewer had no part in the
+change and worked each case in simulation: the start-up bench at the three corners and the four
+crossings, short operating-point decks with each corner's header and the extracted core, the
+trim-steps bench, the supply bench and the accuracy bench's nominal part at five corners. The
+netlist reviewed had a base of 18.5 trim units and the start-up detector MS2 at 20/1 um. Rows 30
+to 35 are its findings. The fixes went into the netlist and were run again before the schematic
+changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 22 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 30
+     - The start-up kick stays partly on at the lowest codes when cold at 1.9 V
+     - high
+     - The detector's pull-up (MS1 and MS0, 0.57 uA at ss, -40 C, 1.9 V) outran MS2 at the
+       lowest codes, so MS3 and MS4 fed vpb and vpc while bias_ok stayed high. Against the same
+       deck with the kick off, the unit current was +7.8 % at code 0 at ss with res high,
+       +6.8 % at tt, and +34 % at code 0 and +6.5 % at code 5 at ff with res high. The present
+       design showed +0.6 % and +18 % in the same cases. No corner paired ff with -40 C.
+     - MS2 at 80/1 um (four times MN1), so the detector releases above a quarter of the
+       pull-up. A new crossing corner fast_cold_1v9 (ff, -40 C, 1.9 V, res high).
+     - startup_released row: the detector node stays at most 0.1 V over the sixteen codes, in
+       CI at the three corners (8 to 10 mV) and run at the five crossings (5 to 20 mV, the
+       highest at fast_cold_1v9); startup bench at every corner.
+   * - 31
+     - The trim range would be used end to end
+     - medium
+     - Mapping the old 30-sample code spreads onto the reviewed netlist put mean - 3 sigma at
+       code 0.9 at slow_cold and mean + 3 sigma at code 15.1 at fast_hot. The range had been
+       widened downwards only. The crossed resistor corners need about the codes of the sign-off
+       corners, because the kit's PNP saturation current follows the resistor corner.
+     - The base drops to 7 trim units of 15 at code 8, so the range runs from 0.47 to 1.47 times
+       the code-8 current. With the cubic read-out the nominal part trims to code 8 by
+       construction.
+     - make trim-range (30 samples at five corners, front end alone), with the integrator's own
+       spread from the stored parts of make accuracy (doc/trim.rst).
+   * - 32
+     - Steps are even in current but not in reading
+     - medium
+     - Relative steps run from 5.4 % at code 0 to 3.0 % at code 15, 0.31 to 0.18 C of reading a
+       code at 30 C; the trim_steps bench judges absolute steps and passes.
+     - Kept as designed, with the reason: the digital offset after the analog code takes out the
+       half step at 30 C, so what a coarse step leaves is its PTAT tilt, about a quarter of the
+       half step at -40 and 100 C (0.02 to 0.08 C).
+     - Accuracy bench (inaccuracy rows); trim_steps prints the first and last step in percent.
+   * - 33
+     - The new cascode leaves saturation at code 15
+     - low
+     - XMNC2 kept 39 mV against a 40 mV saturation voltage at slow_mos_fast_rc and 87 mV at
+       slow_cold, so the unit current moved 1.10 %/V at code 15 against 0.75 %/V at code 0.
+     - The diode XMDB at 4/4 um, which lowers vcn.
+     - Supply bench at every corner; trim_steps at code 15.
+   * - 34
+     - eps grows at slow_mos_fast_rc, 100 C
+     - medium until explained
+     - The integrator's output-dependent error came to -0.00249 per volt with the change against
+       -0.00167 before; every other corner and temperature stayed within +-0.00066.
+     - Not mended: the change moves the OTA's bias current. The cause is to be found in the
+       integrator bench at that corner.
+     - make crossings (integrator at the crossing corners).
+   * - 35
+     - Poly area grows about four times
+     - low
+     - At 0.35 um width the trim's resistor body is about 1100 um2 against 260 um2, half of it in
+       the least significant branch.
+     - The unit branch is halved with the wider range (918.6 um), about 600 um2 in all. Shared
+       unit segments can come with the bias layout.
+     - Area recorded with the bias layout.
