@@ -287,6 +287,28 @@ trim-runs: $(TRIM_RUNS)
 $(SWEEP_DIR)/trim/%.status: FORCE
 	$(call sweep_run,signoff sim -j 1 $(TRIM) $(call bench_of,$*) --corner $(call corner_of,$*) --out $(SWEEP_DIR)/trim/$*)
 
+# trim codes of the mismatch samples at the three corners and the crossed resistor corners, front end alone
+TRIM_RANGE := sweeps/trim_range.toml
+TRIM_RANGE_CORNERS := $(ACCURACY_CORNERS) slow_mos_fast_rc fast_mos_slow_rc
+TRIM_RANGE_JOBS := 4
+TRIM_RANGE_RUNS := $(TRIM_RANGE_CORNERS:%=$(SWEEP_DIR)/trim_range/trim_range.%.status) \
+	$(SWEEP_DIR)/trim_range/nominal.typical.status
+
+.PHONY: trim-range trim-range-runs
+trim-range: deps all
+	$(MAKE) --no-print-directory trim-range-runs
+	$(call sweep_check,$(TRIM_RANGE_RUNS))
+	python3 tools/trim_range_table.py --nominal $(SWEEP_DIR)/trim_range/nominal.typical/spec/trim_range/typical/command.log \
+	  $(TRIM_RANGE_CORNERS:%=$(SWEEP_DIR)/trim_range/trim_range.%)
+
+trim-range-runs: $(TRIM_RANGE_RUNS)
+
+$(SWEEP_DIR)/trim_range/trim_range.%.status: FORCE
+	$(call sweep_run,signoff sim -j $(TRIM_RANGE_JOBS) $(TRIM_RANGE) trim_range --corner $* --samples 30 --out $(SWEEP_DIR)/trim_range/trim_range.$*)
+
+$(SWEEP_DIR)/trim_range/nominal.typical.status: FORCE
+	$(call sweep_run,signoff sim -j 1 $(TRIM_RANGE) trim_range --corner typical --samples 0 --out $(SWEEP_DIR)/trim_range/nominal.typical)
+
 # the table of rows in the datasheet and in the README, from a signoff run of signoff/mastif.toml and make accuracy
 SIGNOFF_VALUES := $(BUILD)/signoff/mastif/spec/values.csv
 SIGNOFF_RUN := signoff run signoff/mastif.toml

@@ -160,60 +160,51 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 460 -510 0 0 {name=l29 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 460 -510 0 0 {name=l29 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 420 -480 0 0 {name=l30 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 460 -450 0 0 {name=l31 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 460 -480 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {8 of 8, sets dVGS} 500 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 -220 0 0 {name=RF
-W=1
-L=153.0
-model=res_high_po
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -480 0 0 {name=MNC2
+L=1
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 100 -250 0 0 {name=l33 sig_type=std_logic lab=rt}
-C {lab_pin.sym} 100 -190 0 0 {name=l34 sig_type=std_logic lab=r3}
-C {lab_pin.sym} 80 -220 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {fixed part, code 15 current} 130 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 440 -220 0 0 {name=RT3
-W=1
-L=58.16
-model=res_high_po
+}
+C {lab_pin.sym} 800 -510 0 0 {name=l164 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 760 -480 0 0 {name=l165 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 800 -450 0 0 {name=l166 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 800 -480 0 0 {name=l167 sig_type=std_logic lab=vss}
+T {cascode: MN2 drain off vpb} 840 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -740 0 0 {name=MPB
+L=8
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 440 -250 0 0 {name=l36 sig_type=std_logic lab=r3}
-C {lab_pin.sym} 440 -190 0 0 {name=l37 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 420 -220 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {trim weight 8} 470 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 780 -220 0 0 {name=RT2
-W=1
-L=28.5
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 780 -250 0 0 {name=l39 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 780 -190 0 0 {name=l40 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 760 -220 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1120 -220 0 0 {name=RT1
-W=1
-L=13.67
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1120 -250 0 0 {name=l42 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 1120 -190 0 0 {name=l43 sig_type=std_logic lab=r0}
-C {lab_pin.sym} 1100 -220 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1460 -220 0 0 {name=RT0
-W=1
-L=6.25
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1460 -250 0 0 {name=l45 sig_type=std_logic lab=r0}
-C {lab_pin.sym} 1460 -190 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1440 -220 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 40 0 0 {name=MT3
-L=0.5
+}
+C {lab_pin.sym} 1480 -770 0 0 {name=l168 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1440 -740 0 0 {name=l169 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 1480 -710 0 0 {name=l170 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1480 -740 0 0 {name=l171 sig_type=std_logic lab=vdd}
+T {copy of MP2, about 1 uA} 1520 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -480 0 0 {name=MDB
+L=4
 W=4
 nf=1
 mult=1
@@ -226,14 +217,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 120 10 0 0 {name=l48 sig_type=std_logic lab=r3}
-C {lab_pin.sym} 80 40 0 0 {name=l49 sig_type=std_logic lab=trim3}
-C {lab_pin.sym} 120 70 0 0 {name=l50 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 120 40 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {Ron well under one step} 160 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 40 0 0 {name=MT2
+C {lab_pin.sym} 1140 -510 0 0 {name=l172 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1100 -480 0 0 {name=l173 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1140 -450 0 0 {name=l174 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 -480 0 0 {name=l175 sig_type=std_logic lab=vss}
+T {vcn: headroom for MNC2 and MN2} 1180 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 -220 0 0 {name=RB
+W=0.35
+L=139.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 100 -250 0 0 {name=l176 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 100 -190 0 0 {name=l177 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 80 -220 0 0 {name=l178 sig_type=std_logic lab=vss}
+T {base, 7 trim units} 130 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 40 0 0 {name=MTB
 L=0.5
-W=4
+W=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -245,13 +246,53 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 460 10 0 0 {name=l52 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 420 40 0 0 {name=l53 sig_type=std_logic lab=trim2}
-C {lab_pin.sym} 460 70 0 0 {name=l54 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 460 40 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 10 0 0 {name=l179 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 80 40 0 0 {name=l180 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 70 0 0 {name=l181 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 40 0 0 {name=l182 sig_type=std_logic lab=vss}
+T {always on: Ron tracks the bits} 160 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 440 -220 0 0 {name=RT0
+W=0.35
+L=918.60
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 440 -250 0 0 {name=l183 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 440 -190 0 0 {name=l184 sig_type=std_logic lab=r0}
+C {lab_pin.sym} 420 -220 0 0 {name=l185 sig_type=std_logic lab=vss}
+T {one trim unit, 1/15 of code 8} 470 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 40 0 0 {name=MT0
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 460 10 0 0 {name=l186 sig_type=std_logic lab=r0}
+C {lab_pin.sym} 420 40 0 0 {name=l187 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 460 70 0 0 {name=l188 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 460 40 0 0 {name=l189 sig_type=std_logic lab=vss}
+T {L=0.5: leakage at fast_hot} 500 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 780 -220 0 0 {name=RT1
+W=0.35
+L=459.30
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 780 -250 0 0 {name=l190 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 780 -190 0 0 {name=l191 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 760 -220 0 0 {name=l192 sig_type=std_logic lab=vss}
+T {2 trim units} 810 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 40 0 0 {name=MT1
 L=0.5
-W=4
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -263,13 +304,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 10 0 0 {name=l56 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 760 40 0 0 {name=l57 sig_type=std_logic lab=trim1}
-C {lab_pin.sym} 800 70 0 0 {name=l58 sig_type=std_logic lab=r0}
-C {lab_pin.sym} 800 40 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 40 0 0 {name=MT0
+C {lab_pin.sym} 800 10 0 0 {name=l193 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 760 40 0 0 {name=l194 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 800 70 0 0 {name=l195 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 40 0 0 {name=l196 sig_type=std_logic lab=vss}
+T {W in step with the branch} 840 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1120 -220 0 0 {name=RT2
+W=0.35
+L=229.65
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1120 -250 0 0 {name=l197 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 1120 -190 0 0 {name=l198 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 1100 -220 0 0 {name=l199 sig_type=std_logic lab=vss}
+T {4 trim units} 1150 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 40 0 0 {name=MT2
 L=0.5
-W=4
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -281,10 +333,43 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 10 0 0 {name=l60 sig_type=std_logic lab=r0}
-C {lab_pin.sym} 1100 40 0 0 {name=l61 sig_type=std_logic lab=trim0}
-C {lab_pin.sym} 1140 70 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1140 40 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 10 0 0 {name=l200 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 1100 40 0 0 {name=l201 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 1140 70 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 40 0 0 {name=l203 sig_type=std_logic lab=vss}
+T {W in step with the branch} 1180 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1460 -220 0 0 {name=RT3
+W=0.35
+L=114.83
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1460 -250 0 0 {name=l204 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 1460 -190 0 0 {name=l205 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 1440 -220 0 0 {name=l206 sig_type=std_logic lab=vss}
+T {8 trim units} 1490 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 40 0 0 {name=MT3
+L=0.5
+W=4.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 10 0 0 {name=l207 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 1440 40 0 0 {name=l208 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 1480 70 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 40 0 0 {name=l210 sig_type=std_logic lab=vss}
+T {W in step with the branch} 1520 20 0 0 0.2 0.2 {}
+C {parax_cap.sym} 1800 2120 0 0 {name=CW6 gnd=vss value=150f m=1}
+C {lab_pin.sym} 1800 2110 0 0 {name=l211 sig_type=std_logic lab=rt}
+T {poly of the trim branches} 1830 2100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=MN3
 L=1
 W=20
@@ -381,8 +466,8 @@ C {lab_pin.sym} 460 530 0 0 {name=l82 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 460 560 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 780 560 0 0 {name=MS2
 L=1
-W=20
-nf=4
+W=80
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -397,7 +482,7 @@ C {lab_pin.sym} 800 530 0 0 {name=l84 sig_type=std_logic lab=x}
 C {lab_pin.sym} 760 560 0 0 {name=l85 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 800 590 0 0 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 560 0 0 {name=l87 sig_type=std_logic lab=vss}
-T {mirrors the core against MS1} 840 540 0 0 0.2 0.2 {}
+T {4x the core against MS1: off at code 0} 840 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 560 0 0 {name=MS3
 L=1
 W=1
