@@ -40,7 +40,7 @@ Bias current too low when cold
    slow_cold fell to 0.47 of typical. W/L = 20 keeps the pair in weak inversion and the current
    PTAT (0.74 uA at slow_cold, 1.43 uA at fast_hot).
 
-Reading that moves with the supply (open, stretch row, two attempts, the second a fix on the netlist)
+Reading that moves with the supply (mended in the third attempt)
    The supply bench reads -0.56 C/V at typical, -0.47 C/V at slow_cold and -0.74 C/V at fast_hot
    from the front end alone, against the 0.2 C/V stretch limit (`signoff sim` of the supply bench
    at each corner, extracted core, schematic elsewhere). From 1.7 to 1.9 V the small emitter's
@@ -84,6 +84,34 @@ Reading that moves with the supply (open, stretch row, two attempts, the second 
    moves the bias of every block, so it goes in with the fixed line regenerated and the accuracy,
    crossing, mismatch and CI runs redone. The netlist edits and the operating-point deck were made
    by scripts outside the repository.
+
+   Third attempt, in the schematic (5462a28): the cascode of the second attempt, with its diode
+   XMDB at 4/4 um so that vcn sits lower and XMNC2 keeps saturation at code 15 (the design
+   review's row 33). The supply bench reads 0.052 C/V at typical, 0.033 at slow_cold and 0.075
+   at fast_hot (`signoff sim signoff/mastif.toml supply --corner CORNER`, front end alone,
+   schematic bias with the extracted core), inside the 0.2 C/V stretch limit.
+
+Uneven trim steps
+   The trim was a series string, a fixed poly resistor and four binary segments each shorted by an
+   NMOS. The beta multiplier's current goes as 1/R, and the segments' lengths were compensated for
+   the switches' on-resistance only at one corner, so the unit current stepped by 2.05 to 4.94 %
+   a code, largest where the top bits turn over (trim_steps bench at c155084: steps of 0.0207 to
+   0.0527 uA at typical, 55 % about their mean). The trim is now a conductance: a base branch and
+   four switched branches in parallel from rt to vss, each a res_high_po of 0.35 um width to its
+   own node and an NMOS switch to vss, the bit-k branch half the length of the bit-(k-1) branch
+   and its switch twice as wide, so every branch has the same ratio of switch to poly resistance.
+   The current is then linear in the code, with steps within 4.1 % of their mean at the three
+   corners and five crossings (trim_step_spread row).
+
+   The first sizing (a base of 18.5 trim units) was sized at typical and extended the range
+   downwards only; the design review put a fast_hot part at code 15 (row 31). The base is now 7
+   units of the 15 that code 8 draws, so the range is 0.47 to 1.47 times the code-8 current.
+
+   That low end met the start-up detector: its pull-up (0.4 uA, 0.57 uA at ss, -40 C, 1.9 V)
+   outran MS2, a copy of MN1, at the lowest codes, so the kick fed vpb and the first step came
+   out a third short at typical (0.054 against 0.080 uA) (and the review found the same at ff, -40 C, 1.9 V with the old
+   trim, row 30). MS2 is now four times MN1, and the detector node stays within 20 mV at every
+   code and corner that was run (startup_released row, at most 0.1 V).
 
 OTA and comparator
 ------------------
