@@ -65,38 +65,38 @@ the part's own, which the trim sets (Trim procedure):
    * - Constant
      - Value
    * - mu0
-     - 0.508250900
+     - 0.508113385
    * - a1
-     - 644.024857 C
+     - 644.187959 C
    * - a2
-     - 35.3049453 C
+     - 36.4500086 C
    * - a3
-     - -67.1987051 C
+     - -41.9379588 C
 
 The chip's own logic or firmware computes T from count, since the macro puts out only the count.
 mu0 is the residue-corrected mu of the nominal part at the typical corner, at 30 C and code 8, so
 that part reads exactly 30.00 C there. The coefficients give the least peak error of the same part
 over -40 to 100 C, and with the square and cube of x they take out most of the curvature of VBE,
 which a straight line leaves as a bow of about 0.5 C at both ends. Near 30 C one count
-is 0.157 C. For example, a count of 2082 reads 30.03 C before the offset.
+is 0.157 C. For example, a count of 2082 reads 30.12 C before the offset.
 
-The constants come from the nominal part of the accuracy bench at ee3d3be (signoff sim
-sweeps/accuracy.toml accuracy --corner typical --samples 0, schematic with the extracted core),
-put through tools/readout_line.py at 52b2245, which is the second step of make readout. They will
-be generated again whenever the front end changes. On that part, trimmed as below, the model reads
-within +-0.030 C from -40 to 100 C (residue-corrected). A quadratic would leave +-0.047 C and a
-straight line -0.39 to +0.01 C, from the same run.
+The constants come from the nominal part of the accuracy bench at 78d65f0 (make readout: signoff
+sim sweeps/accuracy.toml accuracy --corner typical --samples 0, schematic bias with the extracted
+core, then tools/readout_line.py). They are generated again whenever the front end changes. On
+that part, trimmed as below, the model reads within +-0.034 C from -40 to 100 C
+(residue-corrected). A quadratic would leave +-0.043 C and a straight line -0.40 to +0.01 C, from
+the same run.
 
 Every other figure of this datasheet that was measured before 52b2245 was read with the earlier
 straight line, T = 643.1794 mu - 296.8965 with a trim aim of 30.19 C, and has not been rerun with
 the cubic. This includes the results table, the supply sensitivity and the trim costs below.
 
-The reading falls as the supply rises: by 0.56 C per volt at the typical corner, 0.47 at
-slow_cold and 0.74 at fast_hot from the front end alone (supply bench, the row
-supply_sensitivity below, which misses its 0.2 C/V stretch limit), and by 0.40, 0.13 and 0.33
-C/V with the integrator's own change included (`make supply-integrator`). Over the whole 1.7 to
-1.9 V range that is at most 0.15 C; a part trimmed at one supply and read at another carries that
-difference.
+The reading moves with the supply by 0.052 C per volt at the typical corner, 0.033 at slow_cold
+and 0.075 at fast_hot from the front end alone (supply bench at 5462a28, the row
+supply_sensitivity below, within its 0.2 C/V stretch limit), since the beta multiplier's NMOS
+pair is cascoded. Over the whole 1.7 to 1.9 V range that is at most 0.015 C. With the
+integrator's own change included (`make supply-integrator`) the figures were 0.40, 0.13 and
+0.33 C/V before the cascode and have not been rerun.
 
 Pin timing
 ----------
@@ -243,23 +243,26 @@ high). Note that en low resets the controller, while a stopped clock does not.
 Trim procedure
 --------------
 
-The trim is one point, at 30 C, and has two parts. trim[3:0] scales the current of the PNPs,
-which moves VBE by about 0.84 mV a code and leaves dVBE alone. A code moves the count by 1.2 on
-average (0.19 C), but the steps are not equal: the nominal part at typical steps by 1.72 counts
-from code 7 to code 8 (the top bit) and by about 1.1 elsewhere. The code kept is the one whose
+The trim is one point, at 30 C, and has two parts. trim[3:0] sets the current of the PNPs,
+which moves VBE and leaves dVBE alone. The bias draws 7 + code units of conductance, so the unit
+current rises in equal steps, from 0.47 to 1.47 times its value at code 8 (0.564, 1.204 and
+1.764 uA at codes 0, 8 and 15 at typical; trim_steps bench, rows trim_step_spread and
+trim_monotonic). Equal steps in current are unequal in reading: at 30 C the nominal part at
+typical reads 34.68 C at code 0, 29.96 C at code 8 and 27.76 C at code 15, 0.79 C a code at the
+bottom of the range and 0.31 C at the top (one conversion a code, make readout at 78d65f0). The code kept is the one whose
 reading comes nearest 30.00 C, and the digital offset d then takes out what is left, in steps of
 0.01 C. The cubic leaves no bow to centre, so the aim is 30.00 C itself.
 
 The tester works in counts. The target count, whose reading is 30.00 C, is
 
-   mu0 x 4096 = 2081.80
+   mu0 x 4096 = 2081.23
 
 and the trim keeps the code whose mean count comes nearest it. From the mean count m of the
 conversions at that code the offset is
 
    d = 30.00 - (30 + a1 x + a2 x^2 + a3 x^3),   x = m / 4096 - mu0
 
-rounded to 0.01 C. For example, a mean count of 2082.25 reads 30.07 C, so d = -0.07 C. The part
+rounded to 0.01 C. For example, a mean count of 2081.65 reads 30.07 C, so d = -0.07 C. The part
 must be held as follows while it is trimmed.
 
 .. list-table::
@@ -288,7 +291,7 @@ The steps are:
    ready after the wake-up).
 2. For each code from 0 to 15, change trim[3:0] just after a ready pulse, discard the count of the
    next ready, and add up the counts of the 16 conversions after it.
-3. Keep the code whose sum of 16 counts is nearest 16 x 2081.80 = 33308.7. Of two codes equally
+3. Keep the code whose sum of 16 counts is nearest 16 x 2081.23 = 33299.7. Of two codes equally
    near, keep the lower one. Tie trim[3:0] to the code kept.
 4. Divide the sum of the code kept by 16 to get m, work out d from it as above, and store d with
    the chip's read-out.
@@ -327,12 +330,12 @@ The model takes d from the residue-corrected mu at the code kept, which stands f
 a noiseless part gives the same count every time and the noise of a fraction of a count only
 partly averages it out. The model does not hold that error yet.
 
-For example, the nominal part at the typical corner reads 30.50, 30.35 and 30.03 C at codes 6, 7
+For example, the nominal part at the typical corner reads 30.91, 30.44 and 29.96 C at codes 6, 7
 and 8 in one conversion each, so code 8 is kept. Its residue-corrected mu there is mu0 itself, so
 the model sets d = 0.00 C and the part then reads between -0.12 and +0.12 C off from -40 to
 100 C, quantization of single conversions included (model with the accuracy bench's figures of
-that part at ee3d3be, printed by tools/readout_line.py at 52b2245). A tester whose 16 counts all
-read 2082 would set d = -0.03 C instead, which is the quantization noted above.
+that part, make readout at 78d65f0). A tester whose 16 counts all read 2081 would set d = +0.04 C
+instead, which is the quantization noted above.
 
 The DEM-averaged current ratio is set before trim and does not depend on the code.
 
