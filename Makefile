@@ -184,6 +184,12 @@ readout: deps all
 	signoff sim -j 1 $(ACCURACY) accuracy --corner typical --samples 0 --out $(SWEEP_DIR)/nominal
 	python3 tools/readout_line.py --part $(NOMINAL_PART)
 
+# error budget of the inaccuracy row, in the model, from the parts that make accuracy stored
+.PHONY: error-budget
+error-budget:
+	python3 tools/error_budget.py $(ACCURACY_CORNERS:%=$(SWEEP_DIR)/accuracy/accuracy.%) -j 3 \
+	  --spread-scale 0.5 0.7 $(if $(wildcard $(NOMINAL_PART)),--nominal $(NOMINAL_PART))
+
 # behavioural model of the macro in Icarus, first counts against the Python model
 BEHAVIOURAL_SOURCES := model/verilog/mastif.sv rtl/mastif_ctrl.sv tests/logic/tb_mastif.sv
 
