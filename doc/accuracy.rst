@@ -134,3 +134,204 @@ largest errors came from the samples with the largest |eps| (correlation 0.69 ov
 samples). With eps within -0.0008 to +0.0002 per volt in every sample the band is gone from the
 curves, and mean + 3 sigma fell by 0.39 to 0.51 C (doc/failures.rst, "Integrator step error under
 mismatch").
+
+Error budget
+------------
+
+We split the figure above into its terms in the model, from the same stored parts, by switching
+one thing off at a time and seeing how far mean + 3 sigma falls. Every part keeps its own front
+end, integrator figures and capacitor weights from its part.json except where a term is switched
+off:
+
+- quantization: the trim search and the readings take the residue-corrected mu instead of the
+  count of one conversion.
+- integrator: the ideal integrator (four gains of 1, eps of 0) and sixteen equal capacitors.
+- trim residue: an exact trim in place of the code and the rounded offset. VBE and dVBE are
+  interpolated linearly between the two codes around the continuous code whose residue-corrected
+  reading at 30 C is 30.00 C, and an unrounded offset takes what little is left. We interpolate
+  rather than let the offset take the whole step, because a code moves VBE by a PTAT amount whose
+  effect on the reading grows from the cold end to the hot one, which no offset can follow. On
+  the part from the kit's PNP law, 0.3 mV of VBE left to the offset leaves +0.025 C at -40 C and
+  -0.040 C at 100 C (test_trim_residue_is_the_ptat_remainder_that_the_offset_leaves).
+- mismatch tilt: the front end is replaced by the mean of the corner's 30 front ends, code by
+  code, temperature and DEM state, which stands for the part without mismatch.
+- curvature: the error curve of the nominal part (the mean front end with an ideal integrator, an
+  exact trim and the residue-corrected mu) is subtracted from every part's curve.
+
+The terms do not add linearly, because a part's peak is that of a sum of curves of either sign.
+Each table therefore gives the figure with one term removed alone and the running figure as the
+terms are removed in the order of the rows, each with how far it fell. In this order the running
+figure after the trim residue is the curvature that the fixed cubic leaves on each part with
+everything else ideal, and after the mismatch tilt the nominal part's curvature.
+
+The figures come from ``make error-budget`` at 967b3ea on the runs of the Results above (typical
+and slow_cold at ee3d3be, fast_hot at 593230f). They are the model fed by the schematic with the
+extracted core, and the run took about 6 CPU-minutes on three processes. All figures are mean +
+3 sigma in C.
+
+.. list-table:: typical
+   :header-rows: 1
+
+   * - Term
+     - Removed alone
+     - Fall
+     - Removed in order
+     - Fall
+   * - none
+     - 0.500
+     -
+     - 0.500
+     -
+   * - quantization
+     - 0.461
+     - 0.039
+     - 0.461
+     - 0.039
+   * - integrator
+     - 0.396
+     - 0.104
+     - 0.358
+     - 0.103
+   * - trim residue
+     - 0.501
+     - -0.000
+     - 0.265
+     - 0.093
+   * - mismatch tilt
+     - 0.525
+     - -0.025
+     - 0.177
+     - 0.088
+   * - curvature
+     - 0.530
+     - -0.029
+     - 0.000
+     - 0.177
+
+.. list-table:: slow_cold
+   :header-rows: 1
+
+   * - Term
+     - Removed alone
+     - Fall
+     - Removed in order
+     - Fall
+   * - none
+     - 0.559
+     -
+     - 0.559
+     -
+   * - quantization
+     - 0.491
+     - 0.068
+     - 0.491
+     - 0.068
+   * - integrator
+     - 0.338
+     - 0.220
+     - 0.297
+     - 0.194
+   * - trim residue
+     - 0.537
+     - 0.022
+     - 0.244
+     - 0.053
+   * - mismatch tilt
+     - 0.556
+     - 0.002
+     - 0.165
+     - 0.079
+   * - curvature
+     - 0.657
+     - -0.098
+     - 0.000
+     - 0.165
+
+.. list-table:: fast_hot
+   :header-rows: 1
+
+   * - Term
+     - Removed alone
+     - Fall
+     - Removed in order
+     - Fall
+   * - none
+     - 0.699
+     -
+     - 0.699
+     -
+   * - quantization
+     - 0.640
+     - 0.059
+     - 0.640
+     - 0.059
+   * - integrator
+     - 0.351
+     - 0.348
+     - 0.286
+     - 0.354
+   * - trim residue
+     - 0.694
+     - 0.005
+     - 0.255
+     - 0.031
+   * - mismatch tilt
+     - 0.680
+     - 0.019
+     - 0.193
+     - 0.061
+   * - curvature
+     - 0.706
+     - -0.007
+     - 0.000
+     - 0.193
+
+The same run gives the integrator's spread from part to part, with every part's integrator
+figures and weights moved toward the corner's mean ones, and the nominal part's curvature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Every part at the corner's mean integrator
+     - 0.190 C
+     - 0.339 C
+     - 0.310 C
+   * - Distance from the mean integrator scaled by 0.7, by 0.5
+     - 0.392, 0.348 C
+     - 0.452, 0.414 C
+     - 0.549, 0.482 C
+   * - Nominal part, ideal integrator, exact trim
+     - -0.051 to +0.177 C
+     - -0.016 to +0.165 C
+     - -0.088 to +0.193 C
+   * - Nominal part, the corner's mean integrator, exact trim
+     - -0.032 to +0.072 C
+     - -0.023 to +0.122 C
+     - -0.082 to +0.142 C
+
+The nominal part that the accuracy bench writes at typical reads -0.056 to +0.183 C with an ideal
+integrator and an exact trim, close to the mean of the typical front ends, and -0.030 to +0.030 C
+with its own integrator and the model's trim.
+
+The integrator is the largest term at every corner. Removed alone it takes 0.10, 0.22 and 0.35 C
+off, and at typical less than its spread from part to part does (0.31 C). The cubic was chosen on
+the nominal part with its own integrator, so it carries that integrator's shape over temperature,
+which an ideal integrator leaves as +0.18 C at 100 C. For the same reason, taking the nominal
+curvature with an ideal integrator off every part raises the figure, and the curvature row of the
+running column (0.17 to 0.19 C) is mostly that shape rather than the bow of VBE. Quantization is
+worth 0.04 to 0.07 C. The trim residue and the front end's mismatch take at most 0.02 C off when
+removed alone and 0.03 to 0.09 C in the running column, so DEM and the trim leave little of the
+mismatch of the PNPs and the unit sources.
+
+To meet the stretch row (0.5 C), fast_hot needs 0.20 C off and slow_cold 0.06 C, and typical sits
+at 0.5004 C. With every part at the corner's mean integrator all three corners would meet it with
+0.16 C to spare at the worst, and scaling each part's distance from that mean shows that the
+spread must be cut to about 0.55 of what it is (0.5 gives 0.48 C at fast_hot, 0.7 gives 0.55 C).
+That spread is in how the four gains, eps and the capacitor weights of each part move between
+30 C and the ends, which the trim at 30 C cannot see. The tool does not split it further among
+the gains, eps and the weights, and that has not been run. No other term removed alone takes
+more than 0.07 C off at any corner, so none of them closes the gap at fast_hot.

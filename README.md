@@ -115,6 +115,7 @@ Longer runs stay out of CI, and each writes its results and failures under build
 | Command | What it runs | Recorded in |
 |---|---|---|
 | `make accuracy` | the accuracy bench at 30 mismatch samples a corner, 3 to 5 CPU-minutes a run | doc/accuracy.rst |
+| `make error-budget` | the inaccuracy figure of the parts that make accuracy stored, split into its terms in the model, about 6 CPU-minutes on three processes | doc/accuracy.rst |
 | `make crossings`, `make mismatch` | block benches at four crossing corners, mismatch runs at typical | doc/crossings.rst |
 | `make refine` | power and wakeup at typical with a ten times smaller step bound, about 85 CPU-minutes | doc/failures.rst |
 | `make supply-integrator` | the supply bench with the integrator fitted at 1.7 and 1.9 V as well, at the three corners | doc/failures.rst |
