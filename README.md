@@ -124,6 +124,7 @@ Longer runs stay out of CI, and each writes its results and failures under build
 | `make behavioural-table` | the nominal part at typical, then the behavioural model's figures from it | model/verilog/mastif_figures.svh |
 | `make flow` | the controller through the stock OpenROAD flow (CI runs it as the flow bench) | doc/flow.rst |
 | `make clock` | the phases and the integrator's figures at other clocks than 1 MHz and through a stopped clock, 16-cycle runs, about 2.7 CPU-hours | doc/clock.rst |
+| `make trim-range` | each mismatch sample's trim code at the three corners and the two crossed resistor corners, front end alone, about 20 CPU-seconds a sample | doc/trim.rst |
 | `make trim` | the production trim in the model, from each corner's front end and cycle noise, about 5 CPU-minutes a corner | doc/trim.rst |
 
 ## Sign-off
