@@ -94,7 +94,7 @@ signoff: all
 # crossing corners and mismatch runs, kept out of CI (make -j 2 is forced inside)
 SWEEPS := sweeps/crossings.toml
 SWEEP_DIR := $(BUILD)/sweeps
-CROSSING_CORNERS := fast_hot_1v7 slow_cold_1v9 slow_mos_fast_rc fast_mos_slow_rc
+CROSSING_CORNERS := fast_hot_1v7 slow_cold_1v9 slow_mos_fast_rc fast_mos_slow_rc fast_cold_1v9
 CROSSING_BENCHES := startup stability comparator integrator ratio wakeup
 MISMATCH_BENCHES := conversion comparator integrator
 MISMATCH_SAMPLES :=

@@ -246,11 +246,10 @@ that mended them.
        the 0.2 C/V stretch limit (supply bench, front end alone; 0.13 to 0.40 C/V with the
        integrator's change, make supply-integrator). The beta multiplier's NMOS pair
        has no cascode and the drain of MN2 sits at vpb, which follows the supply.
-     - Not mended yet. A first cascode on MN2 failed for want of headroom (vpb is 0.43 V at
-       1.7 V); the cause, MN2's drain-induced shift, is confirmed. A low-Vt cascode with its gate
-       from one diode holds MN2's drain at 0.20 to 0.33 V and gives 0.03 to 0.08 C/V on a copy
-       of the netlist; it waits for the schematic and the full set of runs (doc/failures.rst,
-       "Reading that moves with the supply").
+     - A low-Vt cascode XMNC2 on MN2, its gate from the diode XMDB fed by a copy of MP2
+       (5462a28, reviewed first, rows 30 to 35). The supply bench reads 0.052, 0.033 and
+       0.075 C/V at typical, slow_cold and fast_hot (front end alone; a first cascode had failed
+       for want of headroom, doc/failures.rst, "Reading that moves with the supply").
      - Supply bench (supply_sensitivity, stretch, every corner); `make supply-integrator` adds
        the integrator's share outside CI.
    * - 22
@@ -311,30 +310,37 @@ macro, gave most of the rows below.
      - The unit current over the sixteen codes steps by 2.2 to 4.65 % at typical and 2.05 to
        4.94 % at fast_hot, largest at codes 7 to 8 and 11 to 12, against 3.5 % planned: 0.13 to
        0.27 C of reading a code, so a part can keep up to +-0.15 C after trim.
-     - Not mended yet: equal conductance steps in the trim resistor belong with the bias change
-       of the supply row.
-     - Accuracy bench (trim code and error of each sample); a trim sweep row is still to come.
+     - The trim is a conductance of 7 + code units, binary-weighted branches in parallel, each
+       with its own switch sized to the branch (5462a28). Steps within 4.1 % of their mean at
+       the three corners and five crossings.
+     - trim_step_spread and trim_monotonic rows (trim_steps bench, in CI at every corner).
    * - 25
      - The trim range is thin at the crossed resistor corners
      - medium
      - Over 30 samples parts use codes 3 to 10 at slow_cold and 4 to 13 at fast_hot, and ss with
        res low or ff with res high moves the current by more than a code without a trim search.
-     - Not mended yet: the trim search at the crossed corners comes with the even trim.
-     - make accuracy (trim codes by corner, doc/accuracy.rst).
+     - The range is 0.47 to 1.47 times the code-8 current, and the nominal part at typical trims
+       to code 8 by construction of the read-out. make trim-range (front end alone) puts every
+       sample at codes 7 to 10 at the three corners and both crossed resistor corners.
+     - make trim-range and make accuracy (trim codes by corner, doc/trim.rst).
    * - 26
      - Aiming the trim 0.19 C high costs accuracy
      - medium
      - The aim moves the nominal part from code 8 to code 7, where the trim's own PTAT term tilts
        the reading by -0.11 C at -40 C and +0.15 C at 100 C a code.
-     - Not mended yet: the offset moves into the read-out with the curvature-corrected line.
-     - Accuracy bench.
+     - The trim aims at 30.00 C. The analog code is followed by a digital offset in steps of
+       0.01 C, and the curvature is taken by the read-out (52b2245).
+     - Accuracy bench; model tests of the two-part trim.
    * - 27
      - No curvature correction
      - medium (stretch row)
      - The nominal part keeps +-0.19 C of VBE curvature after the straight read-out, so the
        0.5 C stretch row is out of reach as built.
-     - Not mended yet: a fixed polynomial in mu and a digital offset after the analog trim.
-     - inaccuracy_stretch row (printed, pending).
+     - A fixed cubic in mu from the nominal part at typical (make readout), which leaves
+       +-0.034 C on that part, and the digital offset after the analog code (52b2245, constants
+       regenerated at 78d65f0). The stretch row is still missed, now by the integrator's
+       part-to-part spread (doc/accuracy.rst, Error budget).
+     - inaccuracy_stretch row (make accuracy, pending).
    * - 28
      - The bs pin is the net that drives the integrator's switches
      - medium
