@@ -450,3 +450,39 @@ changed.
      - The unit branch is halved with the wider range (918.6 um), about 600 um2 in all. Shared
        unit segments can come with the bias layout.
      - Area recorded with the bias layout.
+
+Review of the summing-node switches
+-----------------------------------
+
+The error budget of the inaccuracy row (doc/accuracy.rst) put the integrator's part-to-part
+spread first at every corner. Its cause was looked for on the stored mismatch samples, and the fix
+was run on copies of their decks before the schematic changed. Row 36 is that finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 22 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 36
+     - Threshold mismatch of the summing-node switches leaves a step of its own on Cint
+     - medium (stretch row)
+     - Over the 30 stored typical parts the dVBE and VBE gains are anticorrelated (-0.83); as a
+       common gain and an offset step a cycle, the offset has sigma 176 uV (122 at slow_cold,
+       206 at fast_hot). The p1e and p2e transmission gates (XM47 to XM54) leave unequal channel
+       charge on sump and sumn when they open, every cycle whatever the bit. Sample 19's 30 C
+       run with the mismatch of XM47 to XM54 taken out gave gains within 0.1 % of 1, against
+       +0.26 to -0.41 %; the OTA's and the capacitors' mismatch moved them by under 0.03 %. With
+       the offset at the corner mean, mean + 3 sigma at typical fell from 0.500 to 0.252 C in
+       the model.
+     - All eight switches at the smallest gate, 0.42/0.15 um NMOS and 0.42/0.35 um PMOS (were
+       2 to 4 um wide). On the same 15 typical samples the offset's sigma fell from 185 to 93 uV.
+       On-resistance at mid-rail rises to 57 kOhm at slow_cold (about 23 ns with Cint). The
+       PMOS stays, since an NMOS alone does not conduct at the summing nodes' 0.91 V at
+       slow_cold. Chopping the integrator would remove the offset, and was not designed.
+     - Stability bench (92.9, 95.3 and 88.5 deg at the three corners, in CI); function rows
+       (conversion bench, in CI); make accuracy.

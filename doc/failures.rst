@@ -187,6 +187,18 @@ Signal-dependent charge from the p2e switch
    The p2e transmission gate at W = 2/4 um injected about 0.5 % per volt of output onto Cint. It
    is now 1/2 um.
 
+Integrator gains that scatter under mismatch
+   Over 30 mismatch samples a corner the after-kind gains scattered by 0.09 to 0.25 % (sigma), the
+   largest term of the inaccuracy row once the cubic read-out had taken the curvature. The
+   scatter is one offset step a cycle from the threshold mismatch of the p1e and p2e
+   transmission gates on the summing nodes: their channel charge differs between the p and n
+   sides and lands on Cint in every cycle, and the fit, which has no offset term, shares it out
+   among the four gains. The eight devices are now the smallest transmission gate (0.42 um wide),
+   which halves the offset's sigma (185 to 93 uV on 15 typical samples at 30 C, reruns of the
+   stored accuracy decks with the change). An NMOS-only switch cut it to a tenth at typical but
+   did not conduct at slow_cold, and twice the capacitor area halved it but the integrator no
+   longer settled at slow_cold.
+
 Slow loop at slow_cold through the p2e switch
    The p2e gate measured 148 kOhm at slow_cold with 0.9 V across, where pfet_01v8 is off at
    mid-rail, and the one-unit loop had 25 deg of phase margin (stability bench, slow_cold,
