@@ -4,8 +4,8 @@
 # The nominal part's front end and integrator are read from part.json, which the accuracy bench
 # writes (signoff sim sweeps/accuracy.toml accuracy --corner typical --samples 0, schematic with
 # the extracted core). Trimmed at 30 C to the code whose reading is nearest 30 C and then by its
-# digital offset, this part reads between -0.034 and +0.034 C off from -40 to 100 C (residue-
+# digital offset, this part reads between -0.030 and +0.030 C off from -40 to 100 C (residue-
 # corrected).
 
-MU0 = 0.508113385
-COEFFICIENTS_C = (644.187959, 36.4500086, -41.9379588)
+MU0 = 0.508017057
+COEFFICIENTS_C = (644.169978, 34.8044926, -29.5736118)
