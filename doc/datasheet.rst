@@ -65,27 +65,27 @@ the part's own, which the trim sets (Trim procedure):
    * - Constant
      - Value
    * - mu0
-     - 0.508113385
+     - 0.508017057
    * - a1
-     - 644.187959 C
+     - 644.169978 C
    * - a2
-     - 36.4500086 C
+     - 34.8044926 C
    * - a3
-     - -41.9379588 C
+     - -29.5736118 C
 
 The chip's own logic or firmware computes T from count, since the macro puts out only the count.
 mu0 is the residue-corrected mu of the nominal part at the typical corner, at 30 C and code 8, so
 that part reads exactly 30.00 C there. The coefficients give the least peak error of the same part
 over -40 to 100 C, and with the square and cube of x they take out most of the curvature of VBE,
 which a straight line leaves as a bow of about 0.5 C at both ends. Near 30 C one count
-is 0.157 C. For example, a count of 2082 reads 30.12 C before the offset.
+is 0.157 C. For example, a count of 2082 reads 30.18 C before the offset.
 
-The constants come from the nominal part of the accuracy bench at 78d65f0 (make readout: signoff
-sim sweeps/accuracy.toml accuracy --corner typical --samples 0, schematic bias with the extracted
-core, then tools/readout_line.py). They are generated again whenever the front end changes. On
-that part, trimmed as below, the model reads within +-0.034 C from -40 to 100 C
-(residue-corrected). A quadratic would leave +-0.043 C and a straight line -0.40 to +0.01 C, from
-the same run.
+The constants come from the nominal part of the accuracy bench at 1e0862f (make readout: signoff
+sim sweeps/accuracy.toml accuracy --corner typical --samples 0, schematic with the extracted core,
+then tools/readout_line.py, committed as 83eec32). They are generated again whenever the front end
+or the integrator changes. On that part, trimmed as below, the model reads within +-0.030 C from
+-40 to 100 C (residue-corrected). A quadratic would leave +-0.037 C and a straight line -0.40 to
++0.01 C, from the same run.
 
 Every other figure of this datasheet that was measured before 52b2245 was read with the earlier
 straight line, T = 643.1794 mu - 296.8965 with a trim aim of 30.19 C, and has not been rerun with
@@ -248,21 +248,22 @@ which moves VBE and leaves dVBE alone. The bias draws 7 + code units of conducta
 current rises in equal steps, from 0.47 to 1.47 times its value at code 8 (0.564, 1.204 and
 1.764 uA at codes 0, 8 and 15 at typical; trim_steps bench, rows trim_step_spread and
 trim_monotonic). Equal steps in current are unequal in reading: at 30 C the nominal part at
-typical reads 34.68 C at code 0, 29.96 C at code 8 and 27.76 C at code 15, 0.79 C a code at the
-bottom of the range and 0.31 C at the top (one conversion a code, make readout at 78d65f0). The code kept is the one whose
+typical reads 34.75 C at code 0, 30.03 C at code 8 and 27.82 C at code 15, 0.94 to 0.16 C a code
+from the bottom of the range to the top, quantization of one conversion included (make readout
+at 1e0862f). The code kept is the one whose
 reading comes nearest 30.00 C, and the digital offset d then takes out what is left, in steps of
 0.01 C. The cubic leaves no bow to centre, so the aim is 30.00 C itself.
 
 The tester works in counts. The target count, whose reading is 30.00 C, is
 
-   mu0 x 4096 = 2081.23
+   mu0 x 4096 = 2080.84
 
 and the trim keeps the code whose mean count comes nearest it. From the mean count m of the
 conversions at that code the offset is
 
    d = 30.00 - (30 + a1 x + a2 x^2 + a3 x^3),   x = m / 4096 - mu0
 
-rounded to 0.01 C. For example, a mean count of 2081.65 reads 30.07 C, so d = -0.07 C. The part
+rounded to 0.01 C. For example, a mean count of 2081.28 reads 30.07 C, so d = -0.07 C. The part
 must be held as follows while it is trimmed.
 
 .. list-table::
@@ -291,7 +292,7 @@ The steps are:
    ready after the wake-up).
 2. For each code from 0 to 15, change trim[3:0] just after a ready pulse, discard the count of the
    next ready, and add up the counts of the 16 conversions after it.
-3. Keep the code whose sum of 16 counts is nearest 16 x 2081.23 = 33299.7. Of two codes equally
+3. Keep the code whose sum of 16 counts is nearest 16 x 2080.84 = 33293.4. Of two codes equally
    near, keep the lower one. Tie trim[3:0] to the code kept.
 4. Divide the sum of the code kept by 16 to get m, work out d from it as above, and store d with
    the chip's read-out.
@@ -330,12 +331,12 @@ The model takes d from the residue-corrected mu at the code kept, which stands f
 a noiseless part gives the same count every time and the noise of a fraction of a count only
 partly averages it out. The model does not hold that error yet.
 
-For example, the nominal part at the typical corner reads 30.91, 30.44 and 29.96 C at codes 6, 7
+For example, the nominal part at the typical corner reads 30.81, 30.34 and 30.03 C at codes 6, 7
 and 8 in one conversion each, so code 8 is kept. Its residue-corrected mu there is mu0 itself, so
-the model sets d = 0.00 C and the part then reads between -0.12 and +0.12 C off from -40 to
+the model sets d = 0.00 C and the part then reads between -0.11 and +0.11 C off from -40 to
 100 C, quantization of single conversions included (model with the accuracy bench's figures of
-that part, make readout at 78d65f0). A tester whose 16 counts all read 2081 would set d = +0.04 C
-instead, which is the quantization noted above.
+that part, make readout at 1e0862f). A tester whose 16 counts all read 2081 would set
+d = -0.03 C instead, which is the quantization noted above.
 
 The DEM-averaged current ratio is set before trim and does not depend on the code.
 

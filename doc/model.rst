@@ -94,8 +94,8 @@ from 1 to 5. With order 1 the same code gives the straight line that was used be
 only tilt about 30 C and so leaves the mostly even bow of VBE one-sided. For the nominal part
 from the kit's PNP law that line leaves 0 C at 30 C and -0.50 C at both ends
 (test_nominal_part_bows_one_way_with_equal_ends), the quadratic about +-0.024 C and the cubic
-less than 0.002 C. For the accuracy bench's nominal part at 78d65f0 the figures are -0.40 to
-+0.01 C, +-0.043 C and +-0.034 C (make readout, residue-corrected).
+less than 0.002 C. For the accuracy bench's nominal part at 1e0862f the figures are -0.40 to
++0.01 C, +-0.037 C and +-0.030 C (make readout, residue-corrected).
 
 ``tools/readout_line.py`` writes mu0 and the coefficients to ``fixed_readout.py``. The committed
 cubic comes from the part.json that the accuracy bench writes for the typical corner without

@@ -2,7 +2,7 @@ Production trim in the model
 ============================
 
 A part is trimmed once, at 30 C, by choosing the code of trim[3:0] whose mean count comes nearest
-the target count, whose reading is 30.00 C (mu0 x 4096 = 2081.23 for the cubic of the datasheet's
+the target count, whose reading is 30.00 C (mu0 x 4096 = 2080.84 for the cubic of the datasheet's
 Read-out), and then a digital offset from the mean count at that code. The tester can only read
 counts, so its choice carries the noise and the quantization of a conversion. The
 trim bench (benches/trim.py) works out in the model how often that choice is the right one, what
@@ -42,7 +42,7 @@ CPU-minutes, almost all of it in the model.
 
 These runs predate the cubic. They aimed at the straight line's trim reading of 30.191 C, a
 target count of 2082.91, and chose the code alone, so the figures below have not been rerun with
-the target of 2081.23 and the digital offset. With the offset a wrong code no longer shows at
+the target of 2080.84 and the digital offset. With the offset a wrong code no longer shows at
 30 C itself, since the offset takes it back out there.
 
 .. list-table::
