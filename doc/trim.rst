@@ -106,11 +106,55 @@ further from the target than the right one in 99 % of parts and at most 0.075 C 
 every corner. That is what the procedure takes (16 conversions a code), since more conversions
 move the extra error by less than 0.02 C.
 
-Note that the code steps are not equal. The nominal part at typical counts 2083 at code 7 and
-2081 at code 8 (1.72 counts, the step of the trim's top bit) against about 1.1 counts elsewhere.
+In those runs the code steps were not equal. With the series trim of that time the nominal part
+at typical counted 2083 at code 7 and 2081 at code 8 (1.72 counts, the step of the trim's top
+bit) against about 1.1 counts elsewhere. The trim now steps the current evenly (Trim range).
 
 With one conversion a code, 14 to 16 % of parts keep a code other than the right one, and their
 kept code reads up to 0.15 C further off.
+
+Trim range
+----------
+
+The bias draws 7 + code units of conductance, so the unit current runs from 0.47 to 1.47 times
+its code-8 value in fifteen equal steps (trim_steps bench, within 4.1 % of the mean step at the
+three corners and the five crossing corners). The read-out is fitted to the nominal part at
+typical at code 8, so that part trims to code 8 by construction, and the range must hold every
+other part at least two codes from either end.
+
+``make trim-range`` runs the front end alone (benches/trim_range.py: operating points at 30 C in
+every code and DEM state, then mu in the model with an ideal integrator) on 30 mismatch samples at
+the three corners and at the two crossed resistor corners, slow_mos_fast_rc (ss, res low) and
+fast_mos_slow_rc (ff, res high), and picks each part's code against the nominal part's mu at
+code 8. The runs were made at 5462a28 to 73681bd, whose front end and benches are the same,
+schematic bias with the extracted core, about 9 CPU-minutes a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes picked
+     - Fractional codes
+   * - typical
+     - 7 to 9
+     - 7.46 to 8.68
+   * - slow_cold
+     - 7 to 8
+     - 6.64 to 7.81
+   * - fast_hot
+     - 8 to 10
+     - 8.39 to 9.66
+   * - slow_mos_fast_rc
+     - 7 to 9
+     - 7.47 to 8.65
+   * - fast_mos_slow_rc
+     - 7 to 9
+     - 7.49 to 8.77
+
+The crossed resistor corners need the same codes as the sign-off corners, because the kit's PNP
+saturation current follows the resistor corner and nearly cancels the bias current's change. The
+front end alone spreads the parts over about one code at each corner. The integrator's own
+figures move each part's reading at 30 C as well, and so its code: @ACCURACY_CODES@
 
 A code change in a conversion
 -----------------------------
