@@ -49,11 +49,63 @@ figures below.
 Results
 -------
 
-Runs of `make accuracy` (signoff sim sweeps/accuracy.toml accuracy at each corner, 30 samples,
-model fed by the schematic with the extracted core). Typical and slow_cold ran at ee3d3be, two
-runs a corner at a time beside other work; fast_hot lost two samples to a merge in the same tree
-(doc/failures.rst, "Accuracy samples lost to a merge") and was run again whole at 593230f, whose
-bench is the same deck and fit. Mean and sigma are over the 30 samples, as signoff takes them.
+Runs of `make accuracy` at 83eec32 (signoff sim sweeps/accuracy.toml accuracy at each corner, 30
+samples, three corners at a time with three samples each, model fed by the schematic with the
+extracted core): the cascoded bias, the trim of 7 + code units, the smaller summing-node switches
+and the cubic read-out with the two-part trim. Mean and sigma are over the 30 samples, as signoff
+takes them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean + 3 sigma
+     - Mean, sigma
+     - Largest sample
+     - Trim codes
+     - Digital offsets
+     - eps at 30 C (per V)
+   * - typical
+     - 0.325 C
+     - 0.153 C, 0.057 C
+     - 0.376 C
+     - 7 to 9
+     - -0.16 to +0.21 C
+     - -0.00057 to -0.00019
+   * - slow_cold
+     - 0.642 C
+     - 0.226 C, 0.139 C
+     - 0.780 C
+     - 7 to 8
+     - -0.19 to +0.20 C
+     - -0.00132 to +0.00021
+   * - fast_hot
+     - 0.350 C
+     - 0.163 C, 0.062 C
+     - 0.307 C
+     - 8 to 10
+     - -0.16 to +0.20 C
+     - -0.00046 to -0.00029
+
+The row (1.5 C) is met at every corner, with 0.86 C of margin at the worst,
+slow_cold. The stretch row (0.5 C) is met at typical (0.325 C) and fast_hot (0.350 C) and
+missed at slow_cold (0.642 C), where one sample with eps of -0.00132 per volt at 30 C reads
+0.78 C off (doc/failures.rst, "Inaccuracy stretch row at slow_cold"). Every part trims
+to codes 7 to 10, five or more codes from either end of the range, and its digital offset
+stays within -0.19 to +0.21 C.
+
+A run of the same bench with the cascoded bias and the even trim but the earlier, wider
+summing-node switches was stopped when the cause of the integrator's spread was found, with 18
+typical, 22 slow_cold and 12 fast_hot samples done (at 78d65f0): 0.372, 0.592 and 0.643 C at
+mean + 3 sigma over those samples.
+
+Earlier runs
+------------
+
+The runs before the bias change (typical and slow_cold at ee3d3be, fast_hot at 593230f, after
+two fast_hot samples were lost to a merge, doc/failures.rst, "Accuracy samples lost to a
+merge") read every part with the straight line of that time, T = 643.1794 mu - 296.8965, and
+trimmed the code alone to a reading of 30.19 C:
 
 .. list-table::
    :header-rows: 1
@@ -83,47 +135,15 @@ bench is the same deck and fit. Mean and sigma are over the 30 samples, as signo
      - 4 to 13
      - -0.00056 to -0.00019
 
-The row (1.5 C) is met at every corner with 0.67 C of margin at the worst, fast_hot. The stretch
-row (0.5 C) is missed at every corner. Against the runs at f44224c (0.750, 0.720 and 0.831 C),
-whose fit still took in the cycle after the reset cycle, typical and slow_cold improved by 0.03
-and 0.12 C and fast_hot stayed. A slow_cold part now trims to code 2, two codes from the end of
-the range.
-
-These runs read every part with the straight line of that time, T = 643.1794 mu - 296.8965, and
-trimmed the code alone to a reading of 30.19 C. The bench has not been rerun with the cubic and
-the two-part trim of the datasheet's Read-out. Its stored parts have been run again in the model
-alone, each with its own front end, integrator and capacitor weights from its part.json
-(``python3 tools/accuracy_parts.py build/sweeps/accuracy/accuracy.CORNER -j 4`` at eec7abc):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Mean + 3 sigma
-     - Mean, sigma
-     - Largest sample
-   * - typical
-     - 0.500 C
-     - 0.221 C, 0.093 C
-     - 0.461 C
-   * - slow_cold
-     - 0.559 C
-     - 0.259 C, 0.100 C
-     - 0.469 C
-   * - fast_hot
-     - 0.699 C
-     - 0.319 C, 0.127 C
-     - 0.601 C
-
-The cubic takes 0.22 C off at typical and 0.04 and 0.13 C at slow_cold and fast_hot. Typical
-(0.5004 C) still sits just above the stretch row's 0.5 C. In these figures the digital offset comes from the
-residue-corrected mu at the code kept, not from a mean of counts.
+Their stored parts, run again in the model alone with the cubic and the two-part trim
+(``python3 tools/accuracy_parts.py build/sweeps/accuracy/accuracy.CORNER -j 4`` at eec7abc), gave
+0.500, 0.559 and 0.699 C.
 
 .. image:: accuracy_error.png
 
-The curves, with the straight line, are the front end's curvature, which that line centres, and a
-tilt that the trim at 30 C leaves, from the PNPs, the unit sources and the capacitor pairs of each
-sample.
+The curves are what the cubic and the digital offset leave of each sample: a tilt through 30 C
+from its PNPs, unit sources and capacitor pairs, and its integrator's own error. The slow_cold
+sample that climbs to 0.78 C at -40 C is sample 29, with the largest eps.
 
 Before the one-node CMFB (runs at 2378d9c, 47b8ddf and 72ecd9e, 351 CPU-minutes) the same run gave
 1.257 C at typical, 1.108 C at slow_cold and 1.305 C at fast_hot (mean + 3 sigma), with eps at
@@ -158,14 +178,54 @@ off:
 - curvature: the error curve of the nominal part (the mean front end with an ideal integrator, an
   exact trim and the residue-corrected mu) is subtracted from every part's curve.
 
+On the runs of the Results above (``make error-budget`` at 83eec32, model fed by the schematic
+with the extracted core) each term takes this much off mean + 3 sigma when removed alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term removed alone
+     - typical (0.325 C)
+     - slow_cold (0.642 C)
+     - fast_hot (0.350 C)
+   * - quantization
+     - 0.119 C
+     - 0.035 C
+     - 0.045 C
+   * - integrator
+     - 0.048 C
+     - 0.342 C
+     - 0.083 C
+   * - integrator spread (each part against the corner's mean integrator)
+     - 0.085 C
+     - 0.336 C
+     - 0.135 C
+   * - trim residue
+     - 0.052 C
+     - -0.012 C
+     - 0.082 C
+   * - mismatch tilt
+     - 0.038 C
+     - 0.020 C
+     - -0.017 C
+   * - curvature
+     - -0.061 C
+     - -0.007 C
+     - 0.005 C
+
+The cubic leaves 0.220 to 0.223 C of curvature on the parts with everything else ideal. With the
+smaller summing-node switches the integrator is no longer the first term at typical and fast_hot,
+where quantization and the trim residue weigh as much. At slow_cold it still is, through sample 29
+alone: with every part's integrator at the corner's mean the figure falls to 0.306 C.
+
 The terms do not add linearly, because a part's peak is that of a sum of curves of either sign.
 Each table therefore gives the figure with one term removed alone and the running figure as the
 terms are removed in the order of the rows, each with how far it fell. In this order the running
 figure after the trim residue is the curvature that the fixed cubic leaves on each part with
 everything else ideal, and after the mismatch tilt the nominal part's curvature.
 
-The figures come from ``make error-budget`` at 967b3ea on the runs of the Results above (typical
-and slow_cold at ee3d3be, fast_hot at 593230f). They are the model fed by the schematic with the
+The figures in the tables that follow this one come from ``make error-budget`` at 967b3ea on the
+Earlier runs above (typical and slow_cold at ee3d3be, fast_hot at 593230f). They are the model fed by the schematic with the
 extracted core, and the run took about 6 CPU-minutes on three processes. All figures are mean +
 3 sigma in C.
 

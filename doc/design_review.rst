@@ -337,9 +337,11 @@ macro, gave most of the rows below.
      - The nominal part keeps +-0.19 C of VBE curvature after the straight read-out, so the
        0.5 C stretch row is out of reach as built.
      - A fixed cubic in mu from the nominal part at typical (make readout), which leaves
-       +-0.034 C on that part, and the digital offset after the analog code (52b2245, constants
-       regenerated at 78d65f0). The stretch row is still missed, now by the integrator's
-       part-to-part spread (doc/accuracy.rst, Error budget).
+       +-0.030 C on that part, and the digital offset after the analog code (52b2245, constants
+       regenerated at 83eec32). make accuracy at 83eec32 gives 0.325, 0.642 and 0.350 C at
+       typical, slow_cold and fast_hot: the stretch row is met at typical and fast_hot and missed
+       at slow_cold through one sample's eps (doc/failures.rst, "Inaccuracy stretch row at
+       slow_cold").
      - inaccuracy_stretch row (make accuracy, pending).
    * - 28
      - The bs pin is the net that drives the integrator's switches
@@ -439,9 +441,12 @@ changed.
      - medium until explained
      - The integrator's output-dependent error came to -0.00249 per volt with the change against
        -0.00167 before; every other corner and temperature stayed within +-0.00066.
-     - Not mended: the change moves the OTA's bias current. The cause is to be found in the
-       integrator bench at that corner.
-     - make crossings (integrator at the crossing corners).
+     - Not mended. With the smaller summing-node switches (row 36) the accuracy bench's nominal
+       part at slow_mos_fast_rc has eps of -0.00217 per volt at 100 C (-0.00038 at 30 C) and
+       reads within 0.209 C after trim; the integrator bench at that corner (-40 C) gives
+       -0.00033. The cause was not found.
+     - signoff/pending (eps-slow-mos-fast-rc-hot); make crossings (integrator at the crossing
+       corners, at the corner's own temperature).
    * - 35
      - Poly area grows about four times
      - low

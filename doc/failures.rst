@@ -199,6 +199,18 @@ Integrator gains that scatter under mismatch
    did not conduct at slow_cold, and twice the capacitor area halved it but the integrator no
    longer settled at slow_cold.
 
+Inaccuracy stretch row at slow_cold (open)
+   With the cascoded bias, the even trim, the cubic read-out and the smaller summing-node
+   switches, `make accuracy` at 83eec32 gives 0.325 C at typical, 0.642 C at slow_cold and 0.350 C at
+   fast_hot (mean + 3 sigma of 30 samples), so the 0.5 C stretch row is missed at slow_cold alone. At slow_cold one part decides it:
+   sample 29 has eps of -0.00132 per volt at 30 C (-0.00222 at -40 C) and reads up to 0.78 C
+   off, where the other 29 stay within 0.42 C. Its 30 C integrator run repeated with the earlier,
+   wider summing-node switches (the stored deck with only XM47 to XM54 widened back) gives
+   -0.00125, so the switches are not the cause. The earlier runs are no guide to the sample:
+   the bias gained devices, so each sample's draws differ from the run before. The cause was not
+   found; eps comes from the OTA's finite gain and the switches' charge, which were not
+   separated for this sample.
+
 Slow loop at slow_cold through the p2e switch
    The p2e gate measured 148 kOhm at slow_cold with 0.9 V across, where pfet_01v8 is off at
    mid-rail, and the one-unit loop had 25 deg of phase margin (stability bench, slow_cold,

@@ -154,7 +154,11 @@ schematic bias with the extracted core, about 9 CPU-minutes a corner.
 The crossed resistor corners need the same codes as the sign-off corners, because the kit's PNP
 saturation current follows the resistor corner and nearly cancels the bias current's change. The
 front end alone spreads the parts over about one code at each corner. The integrator's own
-figures move each part's reading at 30 C as well, and so its code: @ACCURACY_CODES@
+figures move each part's reading at 30 C as well, and so its code: with each part's own integrator, `make accuracy` at
+83eec32 trims every part to codes 7 to 9 at typical, 7 to 8 at slow_cold and 8 to 10 at fast_hot
+(doc/accuracy.rst), so every part keeps at least five codes to the bottom of the range and five to
+the top. Those runs trimmed with a single conversion a code and set the digital offset from the
+residue-corrected mu; their offsets stay within -0.19 to +0.21 C.
 
 A code change in a conversion
 -----------------------------
