@@ -1,7 +1,7 @@
 Crossing corners and mismatch
 =============================
 
-**Partial run.** Only these runs were made, and every other cell reads "not run": startup at every crossing corner; stability at every crossing corner; comparator at every crossing corner; integrator at every crossing corner; ratio at every crossing corner; wakeup at every crossing corner; comparator under mismatch with 10 samples.
+**Partial run.** Only these runs were made, and every other cell reads "not run": startup at every crossing corner; stability at every crossing corner; comparator at every crossing corner; integrator at every crossing corner; ratio at every crossing corner; wakeup at every crossing corner; conversion under mismatch with 3 samples; comparator under mismatch with 10 samples.
 
 The sign-off corners pair the slow process with the cold end and the low supply, and the fast process with the hot end and the high supply. Two of the crossing corners below keep process and temperature and swap the supply, and two set the resistors and capacitors against the transistors. Each block is simulated with its shortest testbench at these corners, and the whole circuit, the comparator and the integrator are simulated under mismatch at the typical corner.
 
@@ -145,15 +145,17 @@ Mismatch at the typical corner
 
 Samples use signoff's fixed mismatch seeds. The worst sample is the one nearest to, or furthest outside, its limit. The integrator's gains have no limit, so their range is given.
 
-+------------+-----------------+---------+----------+----------+----------+----------+----------+----------+----------+----------+----------+-----------+----------+-----------+
-| Bench      | Figure          | Nominal | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 | Sample 6 | Sample 7 | Sample 8 | Sample 9 | Sample 10 | Worst    | Limit     |
-+============+=================+=========+==========+==========+==========+==========+==========+==========+==========+==========+==========+===========+==========+===========+
-| conversion | (all)           | not run |          |          |          |          |          |          |          |          |          |           |          |           |
-+------------+-----------------+---------+----------+----------+----------+----------+----------+----------+----------+----------+----------+-----------+----------+-----------+
-| comparator | wrong_decisions | 0       | 6        | 6        | 4        | 6        | 6        | 6        | 6        | 4        | 4        | 6         | 6 MISSED | at most 0 |
-+------------+-----------------+---------+----------+----------+----------+----------+----------+----------+----------+----------+----------+-----------+----------+-----------+
-| integrator | (all)           | not run |          |          |          |          |          |          |          |          |          |           |          |           |
-+------------+-----------------+---------+----------+----------+----------+----------+----------+----------+----------+----------+----------+-----------+----------+-----------+
++------------+-----------------+------------+------------+------------+------------+----------+----------+----------+----------+----------+----------+-----------+------------+---------------+
+| Bench      | Figure          | Nominal    | Sample 1   | Sample 2   | Sample 3   | Sample 4 | Sample 5 | Sample 6 | Sample 7 | Sample 8 | Sample 9 | Sample 10 | Worst      | Limit         |
++============+=================+============+============+============+============+==========+==========+==========+==========+==========+==========+===========+============+===============+
+| conversion | mu_error        | 4.6905e-05 | 1.1077e-05 | 2.8376e-05 | 2.1491e-05 |          |          |          |          |          |          |           | 2.8376e-05 | at most 0.001 |
++------------+-----------------+------------+------------+------------+------------+----------+----------+----------+----------+----------+----------+-----------+------------+---------------+
+| conversion | wrong_decisions | 0          | 0          | 0          | 0          |          |          |          |          |          |          |           | 0          | at most 0     |
++------------+-----------------+------------+------------+------------+------------+----------+----------+----------+----------+----------+----------+-----------+------------+---------------+
+| comparator | wrong_decisions | 0          | 6          | 6          | 4          | 6        | 6        | 6        | 6        | 4        | 4        | 6         | 6 MISSED   | at most 0     |
++------------+-----------------+------------+------------+------------+------------+----------+----------+----------+----------+----------+----------+-----------+------------+---------------+
+| integrator | (all)           | not run    |            |            |            |          |          |          |          |          |          |           |            |               |
++------------+-----------------+------------+------------+------------+------------+----------+----------+----------+----------+----------+----------+-----------+------------+---------------+
 
 Run times
 ---------
@@ -222,6 +224,8 @@ Wall and CPU time of each ``signoff sim`` call, one core each, two at a time.
 | wakeup at fast_mos_slow_rc     | 0    | 161      | 156     |
 +--------------------------------+------+----------+---------+
 | wakeup at fast_cold_1v9        | 0    | 241      | 241     |
++--------------------------------+------+----------+---------+
+| conversion mismatch            | 0    | 3559     | 7148    |
 +--------------------------------+------+----------+---------+
 | comparator mismatch            | 1    | 1115     | 1292    |
 +--------------------------------+------+----------+---------+
