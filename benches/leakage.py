@@ -11,7 +11,9 @@ from mastif_model.spice import run_ngspice  # noqa: E402
 from switch_leakage import UNITS, probe_name, read_currents, add_probes, worst_leakage  # noqa: E402
 
 
-def deck(header, netlist):
+def deck(header, netlist, output):
+    """The currents go to a file of their own, because ngspice's notes (gmin stepping at fast_hot)
+    can land in the middle of a line of its stdout."""
     lines = [
         "* Mastif core: currents of the steering switches in the twelve DEM states",
         f".include {header}",
@@ -49,7 +51,7 @@ def deck(header, netlist):
         for unit in range(UNITS):
             name = probe_name(side, unit)
             lines.append(f"    let i_{side}{unit} = i(v.xunits.{name})")
-            lines.append(f'    echo "current $r $p {side}{unit} = $&i_{side}{unit}"')
+            lines.append(f'    echo "current $r $p {side}{unit} = $&i_{side}{unit}" >> {output}')
     lines += ["  end", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -62,11 +64,15 @@ def main():
     with open(netlist, "w") as target:
         target.write(probed)
     path = os.path.join(work, "leakage.sp")
+    output = os.path.join(work, "currents.txt")
+    if os.path.exists(output):
+        os.remove(output)
     with open(path, "w") as target:
-        target.write(deck(os.environ["SIGNOFF_HEADER"], netlist))
+        target.write(deck(os.environ["SIGNOFF_HEADER"], netlist, output))
 
-    text = run_ngspice(path, os.path.join(work, "leakage.log"), timeout_s=600)
-    percent, leak, unit = worst_leakage(read_currents(text))
+    run_ngspice(path, os.path.join(work, "leakage.log"), timeout_s=600)
+    with open(output) as handle:
+        percent, leak, unit = worst_leakage(read_currents(handle.read()))
     print(f"off_leakage_pct = {percent:.6g}")
     print(f"off_leakage_pa = {leak * 1e12:.6g}")
     print(f"unit_current_ua = {unit * 1e6:.6g}")
