@@ -602,6 +602,13 @@ Wake-up bench over its time limit on a loaded machine
    signoff's 30-minute limit while five accuracy runs shared the machine. The power and wakeup
    benches now have 45 minutes in signoff/mastif.toml. The figures do not depend on the limit.
 
+Leakage bench lines cut by ngspice's notes
+   With the cascoded bias the operating points at fast_hot need ngspice's dynamic gmin stepping,
+   and its notes landed inside the echoed current lines, so the core sign-off failed on an
+   unreadable line (`.ci/run` on a fresh clone of 2059b1f, stopped after it). The bench now
+   writes its currents to a file of its own, as the accuracy sweep does (dc18ceb), and reads
+   3.02e-5 % at fast_hot.
+
 Accuracy sweep lines cut by ngspice's notes
    The accuracy bench first read the front-end sweep from ngspice's log, where each line of
    figures was echoed on stdout. At fast_hot and under mismatch ngspice's gmin-stepping notes on
