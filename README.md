@@ -44,40 +44,44 @@ met, and figures not yet measured, stand in signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot | Margin | Source | Run |
 |---|---|---|---|---|---|---|---|
-| comparator_decisions | at most 0 | 0 | 0 | 0 | 0 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| comparator_time | at most 100 ns | 0.600 | 1.18 | 0.440 | 98.8 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| frontend_inaccuracy | at most 1.5 C | 0.430 | 0.395 | 0.442 | 1.06 | model fed by the front end's schematic and extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| function_typical | at most 0.001 | 4.44e-05 |  |  | 0.000956 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| function | at most 0.001 | 4.44e-05 | 0.000102 | 1.89e-05 | 0.000898 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| ratio | 4.9975 to 5.0025 | 5.0002 | 5.0003 | 5.0001 | 0.00218 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| standby | at most 2 uA |  |  | 0.438 | 1.56 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| wakeup | at most 20 us | 12.0 | 12.0 | 12.0 | 8.00 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| power | at most 70 uA | 39.2 |  |  | 30.8 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| startup | -2 to 2 % | 0.000239 | 4.31e-05 | 3.75e-05 | 2.00 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| ota_stability | at least 60 deg | 94.3 | 104 | 89.5 | 29.5 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| cmfb_stability | at least 45 deg | 87.2 | 90.7 | 85.8 | 40.8 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| inaccuracy | at most 1.5 C | 0.716 | 0.596 | 0.833 | 0.667 | model fed by the blocks' schematics and the extracted core | make accuracy at ee3d3be, fast_hot at 593230f |
-| inaccuracy_stretch (stretch) | at most 0.5 C | 0.716 | 0.596 | 0.833 | -0.333 | model fed by the blocks' schematics and the extracted core | make accuracy at ee3d3be, fast_hot at 593230f |
-| resolution | at most 0.1 C | 0.0525 | 0.0500 | 0.0548 | 0.0452 | model with .noise of the schematics and the extracted core | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| supply_sensitivity (stretch) | at most 0.2 C/V | 0.559 | 0.469 | 0.742 | -0.542 | model fed by the front end's schematic and extracted core, ideal integrator | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| logic_bench | at most 0 | 0 |  |  | 0 | RTL and kit cell models in Icarus | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| logic_reset | at most 0 | 0 |  |  | 0 | RTL and kit cell models in Icarus | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| logic_setup_slack | at least 0 ns | 298 |  |  | 298 | routed controller (OpenROAD) | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| logic_hold_slack | at least 0 ns | 0.145 |  |  | 0.145 | routed controller (OpenROAD) | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
-| logic_route | at most 0 | 0 |  |  | 0 | routed controller (OpenROAD) | signoff run signoff/mastif.toml, .ci/run at f4b6edd |
+| trim_step_spread | at most 0.1 | 0.0401 | 0.0394 | 0.0403 | 0.0597 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| trim_monotonic | at least 1e-09 A | 7.67e-08 | 5.85e-08 | 1.01e-07 | 5.75e-08 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| startup_released | at most 0.1 V | 0.00895 | 0.00716 | 0.0103 | 0.0898 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| comparator_decisions | at most 0 | 0 | 0 | 0 | 0 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| comparator_time | at most 100 ns | 0.600 | 1.18 | 0.440 | 98.8 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| frontend_inaccuracy | at most 1.5 C | 0.181 | 0.189 | 0.168 | 1.31 | model fed by the front end's schematic and extracted core | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| function_typical | at most 0.001 | 4.69e-05 |  |  | 0.000953 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| function | at most 0.001 | 4.69e-05 | 0.000142 | 2.09e-05 | 0.000858 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| ratio | 4.9975 to 5.0025 | 5.0001 | 5.0002 | 5.0000 | 0.00234 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| standby | at most 2 uA |  |  | 0.438 | 1.56 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| wakeup | at most 20 us | 12.0 | 12.0 | 12.0 | 8.00 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| power | at most 70 uA | 40.7 |  |  | 29.3 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| startup | -2 to 2 % | 0.000378 | 4.16e-05 | -6.53e-05 | 2.00 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| ota_stability | at least 60 deg | 92.9 | 95.3 | 88.5 | 28.5 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| cmfb_stability | at least 45 deg | 88.9 | 99.1 | 86.6 | 41.6 | schematic with the extracted core | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| inaccuracy | at most 1.5 C | 0.325 | 0.642 | 0.350 | 0.858 | model fed by the blocks' schematics and the extracted core | make accuracy at 83eec32 |
+| inaccuracy_stretch (stretch) | at most 0.5 C | 0.325 | 0.642 | 0.350 | -0.142 | model fed by the blocks' schematics and the extracted core | make accuracy at 83eec32 |
+| resolution | at most 0.1 C | 0.0517 | 0.0498 | 0.0559 | 0.0441 | model with .noise of the schematics and the extracted core | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| supply_sensitivity (stretch) | at most 0.2 C/V | 0.0518 | 0.0329 | 0.0751 | 0.125 | model fed by the front end's schematic and extracted core, ideal integrator | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| logic_bench | at most 0 | 0 |  |  | 0 | RTL and kit cell models in Icarus | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| logic_reset | at most 0 | 0 |  |  | 0 | RTL and kit cell models in Icarus | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| logic_setup_slack | at least 0 ns | 298 |  |  | 298 | routed controller (OpenROAD) | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| logic_hold_slack | at least 0 ns | 0.145 |  |  | 0.145 | routed controller (OpenROAD) | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
+| logic_route | at most 0 | 0 |  |  | 0 | routed controller (OpenROAD) | signoff run signoff/mastif.toml, .ci/run at 76cdc13 |
 
 <!-- end of results -->
 
-The rows read in C (frontend_inaccuracy, inaccuracy, resolution and supply_sensitivity) were read
-with the straight line that came before the cubic read-out of the datasheet (Read-out), and have
-not been rerun with the cubic. doc/accuracy.rst gives the stored accuracy parts run again in the
-model with the cubic and the two-part trim (0.500 C at typical).
+Every row is read with the cubic read-out and the two-part trim of the datasheet (Read-out).
+Against the CI run at f4b6edd three binding margins are smaller: power (40.7 against 39.2 uA,
+the cascode's bias branch XMPB), function at slow_cold (1.42e-4 against 1.02e-4, not analysed;
+the conversion bench's own fit still takes in the first cycle after reset) and resolution at
+fast_hot (0.0559 against 0.0548 C, now read at the cubic's local slope).
 
 The figures below are not rows of the specification and are kept by hand.
 
 | Figure | Typical | Slow, cold | Fast, hot | Run |
 |---|---|---|---|---|
-| Decisions against the sign of the integrator output (of 127), output range | 0, -0.16 to +0.17 V | 0, -0.18 to +0.13 V | 0, -0.13 to +0.21 V | conversion bench, `.ci/run` at f4b6edd, schematic with the extracted core |
+| Decisions against the sign of the integrator output (of 127), output range | 0, -0.16 to +0.17 V | 0, -0.20 to +0.13 V | 1 at -0.30 mV, -0.13 to +0.21 V | conversion bench, `.ci/run` at 76cdc13, schematic with the extracted core |
 | Ratio over its 10 mismatch samples | 4.99996 to 5.00019 | 4.99995 to 5.00032 | 4.99996 to 5.00011 | `signoff run signoff/core.toml`, extracted core |
 | Off-switch leakage, share of the unit current (at most 0.005 %) | | | 3.0e-5 % | `signoff run signoff/core.toml`, extracted core |
 | Integrator after-kind step gains (aim within 0.1 %), eps per volt of held output (aim 0.001/V) | 0.99863 to 1.0004, -0.00037 (f44224c) | 0.99872 to 1.00188, -0.00039 (1e0862f) | 0.99898 to 0.99970, -0.00051 (f44224c) | integrator bench, `signoff sim`, schematic with the extracted core; typical and fast_hot not rerun since the smaller summing-node switches |
@@ -89,11 +93,16 @@ The crossing corners (supply against process, passives against transistors) and 
 runs of the whole circuit, the comparator and the integrator are in doc/crossings.rst, with their
 misses.
 
-The typical conversion reads mu = 0.50363 (64 ones in 128 cycles, residue-corrected) against
-0.50358 from the model (`.ci/run` at f4b6edd). The fixed read-out cubic
-(model/mastif_model/fixed_readout.py) turns it into 27.0 C at 27 C, at code 8 before trim. The model's bits equal
-the circuit's in all 128 cycles at each corner, and the DEM pointer follows its rule in every
-cycle (dem_violations = 0).
+The typical conversion reads mu = 0.50343 (residue-corrected) against 0.50338 from the model
+(`.ci/run` at 76cdc13); the fixed cubic turns it into 27.04 C at 27 C, at code 8 before trim. Read
+cycle by cycle (the conversion bench's own readers on conversion.data, by a script outside the
+repository), the model's bits equal the circuit's in all 128 cycles at typical. At fast_hot one
+decision goes against a held output of -0.30 mV (cycles 47 and 94 swap with the next), and at
+slow_cold the model drifts by 5.6 mV over 117 cycles and parts from cycle 118, because the
+bench's own fit takes in the first cycle after reset (steps of each kind then sit 38 to 76 uV
+above the model). Up to those cycles every later step is within 93 uV of the model, the first
+step 175 to 357 uV short. The count read at the pins equals that of the bits (count_error = 0), and the DEM pointer follows its rule in
+every cycle (dem_violations = 0).
 
 ![Integrator output, bitstream and DEM state over the typical whole-circuit run of `.ci/run` at f4b6edd](doc/conversion_typical.png)
 
@@ -135,16 +144,17 @@ specification's rows, copied unchanged into signoff/mastif.limits.toml. Its last
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list, signoff/pending, which CI prints. `.ci/run` builds from source, runs the tests
 and `signoff run` on every configuration in signoff/. On a fresh clone, with an empty HOME, it
-took 28.2 minutes and 131 CPU-minutes on 8 cores at f4b6edd (129.8 user, 1.4 system), with
-pytest 416 passed, core SIGNOFF PASS and mastif SIGNOFF OPEN, whose only open row is inaccuracy.
-The longest runs are the three whole-circuit conversions, about 24 minutes each, and the power
-bench. The wakeup bench runs the co-simulated controller and reads 12.003 us at typical, where
-the power bench, with the kit-cell controller, reads 12.001 us from the same measure. The
+took 29.4 minutes and 138.5 CPU-minutes on 8 cores at 76cdc13 (137.2 user, 1.4 system), with
+pytest 471 passed, core SIGNOFF PASS and mastif SIGNOFF OPEN, whose only open row is inaccuracy;
+the stretch row supply_sensitivity is printed as met (0.033 to 0.075 C/V).
+The longest runs are the three whole-circuit conversions and the power bench. The wakeup bench
+runs the co-simulated controller and reads 12.003 us at typical, where the power bench, with the
+kit-cell controller, reads 12.001 us from the same measure (at f4b6edd). The
 accuracy bench's 90 runs need about 300 CPU-minutes and run outside CI (`make accuracy`,
 doc/accuracy.rst, doc/failures.rst).
 
-`signoff run --release` was run once on each configuration, on the clean clone of f4b6edd after
-its CI run: signoff/core.toml ended SIGNOFF PASS (0.5 minutes), and signoff/mastif.toml ended
+`signoff run --release` was last run on each configuration on the clean clone of f4b6edd after
+its CI run, and not since: signoff/core.toml ended SIGNOFF PASS (0.5 minutes), and signoff/mastif.toml ended
 SIGNOFF FAIL (30 minutes), its one failed item the inaccuracy row, which has no bench in the
 configuration and is pending. No release is cut while the inaccuracy row stands in signoff/pending.
 
