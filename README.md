@@ -84,7 +84,7 @@ The figures below are not rows of the specification and are kept by hand.
 | Decisions against the sign of the integrator output (of 127), output range | 0, -0.16 to +0.17 V | 0, -0.20 to +0.13 V | 1 at -0.30 mV, -0.13 to +0.21 V | conversion bench, `.ci/run` at 76cdc13, schematic with the extracted core |
 | Ratio over its 10 mismatch samples | 4.99996 to 5.00019 | 4.99995 to 5.00032 | 4.99996 to 5.00011 | `signoff run signoff/core.toml`, extracted core |
 | Off-switch leakage, share of the unit current (at most 0.005 %) | | | 3.0e-5 % | `signoff run signoff/core.toml`, extracted core |
-| Integrator after-kind step gains (aim within 0.1 %), eps per volt of held output (aim 0.001/V) | 0.99863 to 1.0004, -0.00037 (f44224c) | 0.99872 to 1.00188, -0.00039 (1e0862f) | 0.99898 to 0.99970, -0.00051 (f44224c) | integrator bench, `signoff sim`, schematic with the extracted core; typical and fast_hot not rerun since the smaller summing-node switches |
+| Integrator after-kind step gains (aim within 0.1 %), eps per volt of held output (aim 0.001/V) | 0.99877 to 1.00026, -0.00035 (6bfc09f) | 0.99872 to 1.00188, -0.00039 (1e0862f) | 0.99904 to 0.99978, -0.00046 (6bfc09f) | integrator bench, `signoff sim` (sweeps/crossings.toml for its patience at 6bfc09f), schematic with the extracted core, the same circuit at both commits |
 | Supply sensitivity with the integrator fitted at each supply, before the bias cascode | 0.40 C/V | 0.13 C/V | 0.33 C/V | `make supply-integrator` on the tree committed as a33b5a8, model fed by the schematic and extracted core; not rerun |
 
 The comparator decided every case rightly at the four crossing corners too (doc/failures.rst).
