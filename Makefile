@@ -285,7 +285,7 @@ TRIM_RUNS := $(ACCURACY_CORNERS:%=$(SWEEP_DIR)/trim/trim.%.status)
 .PHONY: trim trim-runs
 trim: deps all
 	$(MAKE) -j 2 --no-print-directory trim-runs
-	@grep -h -E '^(conversions_for_99_pct|right_code_n|tester_p0p1)' $(TRIM_RUNS:%.status=%)/spec/trim/*/command.log
+	@grep -h -E '^(conversions_for_99_pct|right_code_n|tester_p0p1)' $(TRIM_RUNS:%.status=%/spec/trim/*/command.log)
 	$(call sweep_check,$(TRIM_RUNS))
 
 trim-runs: $(TRIM_RUNS)
